@@ -1,0 +1,19 @@
+* lahqo phase bench: io1-io2 quadrature error from enable at the nominal 5 MHz code (the phase_mismatch row)
+* It sets no seed: the sign-off's samples draw the mismatch, one sample a run. The post
+* (tools/wave.py) prints phase_err_deg and amp_ua from the settled window.
+* NOMINAL_CODE: the design's 5 MHz code at tt, from the trim bench's search (see the README's table).
+.param vdd=1.8
+.param ten=1u toff=1 ton2=2
+.param code=64
+.include ../cells/lahqo.sp
+.include lib/harness.sp
+.include lib/code.sp
+.save i(vio1) i(vio2)
+.tran 1n 36u 0 2n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata phase.txt i(vio1) i(vio2)
+.endc
+.end

@@ -1,0 +1,18 @@
+* lahqo re-enable bench (design review R5): enable at 1 us, disable at 37 us, enable again at
+* 40 us; the second start must match the first. The post (benches/reenable_post.py, on
+* tools/wave.py) prints t90 and overshoot of both starts and their differences.
+.param vdd=1.8
+.param ten=1u toff=37u ton2=40u
+.param code=64
+.include ../cells/lahqo.sp
+.include lib/harness.sp
+.include lib/code.sp
+.save i(vio1)
+.tran 1n 76u 0 2n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata reenable.txt i(vio1)
+.endc
+.end
