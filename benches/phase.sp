@@ -1,15 +1,16 @@
 * lahqo phase bench: io1-io2 quadrature error from enable at the nominal 5 MHz code (the phase_mismatch row)
 * It sets no seed: the sign-off's samples draw the mismatch, one sample a run. The post
 * (tools/wave.py) prints phase_err_deg and amp_ua from the settled window.
-* NOMINAL_CODE: the design's 5 MHz code at tt, from the trim bench's search (see the README's table).
+* The nominal 5 MHz code at tt, 70: the trim bench's search at tt chose it (signoff sim ... trim
+* --corner tt, first release: search_code = 70, 5.012 MHz).
 .param vdd=1.8
 .param ten=1u toff=1 ton2=2
-.param code=64
+.param code=70
 .include ../cells/lahqo.sp
 .include lib/harness.sp
 .include lib/code.sp
 .save i(vio1) i(vio2)
-.tran 1n 36u 0 2n
+.tran 1n 36u 0 4n
 .control
 set wr_singlescale
 set wr_vecnames

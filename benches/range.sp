@@ -8,7 +8,7 @@
 .include lib/harness.sp
 .include lib/code.sp
 .save i(vio1)
-.tran 1n 36u 0 2n
+.tran 1n 36u 0 4n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,12 +3,13 @@
 * tools/wave.py) prints t90 and overshoot of both starts and their differences.
 .param vdd=1.8
 .param ten=1u toff=37u ton2=40u
-.param code=64
+.param code=70
+* (the nominal 5 MHz code at tt, as in benches/phase.sp)
 .include ../cells/lahqo.sp
 .include lib/harness.sp
 .include lib/code.sp
 .save i(vio1)
-.tran 1n 76u 0 2n
+.tran 1n 76u 0 4n
 .control
 set wr_singlescale
 set wr_vecnames

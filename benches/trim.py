@@ -9,7 +9,8 @@
 
 Prints f_mhz (the neighbour nearest 5 MHz) and, at that code: code, t90_us, overshoot_pct,
 thd_dbc, phase_err_deg, amp_ua, amp_ratio_db, idd_ma (positive, analog supply only), t_rdy_us
-(enable to rdy, design review R5), and the search's own search_code and search_fail.
+(enable to rdy, design review R5), the three tail currents it1_ua, it2_ua, it3_ua (R2) and the
+settled delta_pct = it1/it2 - 1 (R3); and the search's own search_code and search_fail.
 
 Decks include $SIGNOFF_HEADER (models, temperature, vdd) and $SIGNOFF_NETLIST (the leaf cells), then
 the levels above them (cells/lahqo.sp, whose copies of the leaves ngspice ignores as redefinitions).
@@ -27,11 +28,14 @@ ROOT = Path(__file__).resolve().parent.parent
 F_CLK = 40e6
 WINDOW, SETTLE, TARGET, MAXCOUNT = 800, 80, 100, 300   # passed to the RTL with -P, so the bench states them once
 TEN = 1e-6                  # enable edge
-T_START = 20e-6             # search start: after start-up (t90 <= 20 us)
+T_START = 12e-6             # search start: after start-up (t90 about 6 us at tt)
 STEP_S = (SETTLE + WINDOW) / F_CLK
 SEARCH_END = T_START + 8 * STEP_S + 2e-6
 RUN_END = 36e-6             # runs from enable: start, 5 us of settling and the measured cycles
-TMAX = "2n"                 # about 100 points a cycle at 5 MHz
+# Tail currents: drain currents of the top's tail switches, which carry the whole tails (R2, R3).
+TAILS = {f"it{n}_ua": f"@m.xdut.xt{n}.msky130_fd_pr__nfet_01v8[id]" for n in (1, 2, 3)}
+TMAX = "2n"                 # about 100 points a cycle at 5 MHz: the runs at the code (THD)
+TMAX_SEARCH = "4n"          # the search counts edges only; 4 ns moved f by 0.09 % against 2 ns
 JOBS = int(os.environ.get("LAHQO_JOBS", "3"))   # the three neighbour runs, one ngspice thread each
 
 
@@ -103,7 +107,7 @@ def search(folder):
         f"aout [{bits} busy_d done_d fail_d] [{pins} busy done fail] bout",
         f".model bout dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n",
         ".save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(done) v(fail) v(busy) i(vio1)",
-        f".tran 1n {SEARCH_END:g} 0 {TMAX}",
+        f".tran 1n {SEARCH_END:g} 0 {TMAX_SEARCH}",
         ".control",
         "run",
         *[f"meas tran b{n} find v(d{n}) at={SEARCH_END:g}" for n in range(8)],
@@ -131,21 +135,22 @@ def from_enable(folder, code):
         head(f"from enable at code {code}"),
         f".param code={code}",
         f".include {ROOT}/benches/lib/code.sp",
-        ".save i(vio1) i(vio2) i(vdd) v(xdut.rdy)",
+        ".save i(vio1) i(vio2) i(vdd) v(xdut.rdy) " + " ".join(TAILS.values()),
         f".tran 1n {RUN_END:g} 0 {TMAX}",
         ".control",
         "run",
         f"meas tran t_rdy when v(xdut.rdy)={vdd / 2} rise=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt i(vio1) i(vio2) i(vdd)",
+        f"wrdata {name}.txt i(vio1) i(vio2) i(vdd) " + " ".join(TAILS.values()),
         ".endc",
         ".end",
     ]) + "\n")
     text = ngspice(deck)
     figures = {"t_rdy_us": (value(text, "t_rdy") - TEN) * 1e6}
     done = subprocess.run([sys.executable, str(ROOT / "tools/wave.py"), str(folder / f"{name}.txt"), "--a", "i(vio1)", "--b", "i(vio2)",
-                           "--from", f"{TEN:g}", "--end", f"{RUN_END:g}", "--mean", "idd_ma=i(vdd)*-1e3"],
+                           "--from", f"{TEN:g}", "--end", f"{RUN_END:g}", "--mean", "idd_ma=i(vdd)*-1e3",
+                           *[option for key, vector in TAILS.items() for option in ("--mean", f"{key}={vector}*1e6")]],
                           capture_output=True, text=True)
     (folder / f"{name}.wave.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -153,6 +158,8 @@ def from_enable(folder, code):
     for line in done.stdout.splitlines():
         key, _, number = line.partition(" = ")
         figures[key] = float(number)
+    # Settled delta (R3): CDTA1's tail against CDTA2's, which is the DAC's I_T.
+    figures["delta_pct"] = (figures["it1_ua"] / figures["it2_ua"] - 1) * 100
     return code, figures, ""
 
 
@@ -179,7 +186,8 @@ def main():
             print(f"f_{'lower' if one < code else 'upper' if one > code else 'chosen'}_mhz = {measured[one]['f_mhz']:.6g}")
     print(f"f_mhz = {figures['f_mhz']:.6g}")
     print(f"code = {best}")
-    for key in ("t90_us", "overshoot_pct", "thd_dbc", "phase_err_deg", "amp_ua", "amp_ratio_db", "idd_ma", "t_rdy_us"):
+    for key in ("t90_us", "overshoot_pct", "thd_dbc", "phase_err_deg", "amp_ua", "amp_ratio_db", "idd_ma", "t_rdy_us",
+                "delta_pct", "it1_ua", "it2_ua", "it3_ua"):
         if key in figures:
             print(f"{key} = {figures[key]:.6g}")
 

@@ -2,20 +2,23 @@
 * (Loop and equations); the block that the second release draws. Node 1 (C1) joins z1 and z2;
 * node 2 (C2) is z3. "+" outputs (xa, xb, xe) leave the cell when their z node is above VZ.
 *   CDTA3 xa -> p1    ip1 = gm3 v2          CDTA1 xa -> p2    ip2 = gm1 v1 (negative resistance)
-*   CDTA2 xa -> n2    in2 = gm2 v1          CDTA2 xb -> n3    in3 = gm2 v1 (node 2 integrates)
-* so s C1 v1 = gm3 v2 + (gm1 - gm2) v1 and s C2 v2 = -gm2 v1.
+*   CDTA2 xa -> n2    in2 = gm2 v1          CDTA2 xc -> p3    ip3 = -gm2 v1 (node 2 integrates)
+* so s C1 v1 = gm3 v2 + (gm1 - gm2) v1 and s C2 v2 = -gm2 v1. Node 2 is fed through CDU3's p
+* input, not n3 as in the plan's table: the p -> z path has no mirror (about 1.0 deg of lag at
+* 5 MHz against 1.6 deg for n -> z, benches/cdta.sp at tt), and CDU3 is in the unshared io1
+* path that sets the quadrature error.
 * Outputs: io2 = +2 gm2 v1 (CDTA2 xe), io4 = -2 gm2 v1 (CDTA2 xf), io1 = -2 gm3 v2 (CDTA3 xf),
 * io3 = +2 gm3 v2 (CDTA3 xe): io1 lags io2 by 90 degrees.
-* Detector: CDTA3 xb (+1x) and xc (-1x) to pk_p, pk_n. Comparator: CDTA1 xc (-1x) to zin.
-* Spare outputs go to vcm in pairs whose currents cancel: CDTA1 xe with xf, and CDTA1 xb
-* (+gm1 v1) with CDTA2 xc (-gm2 v1), so the vcm buffer carries only (gm1 - gm2) v1.
-* CDTA1's n and CDTA3's p carry no signal; their CDUs hold them at vcm.
+* Detector: CDTA3 xb (+1x) and xc (-1x) to pk_p, pk_n. Comparator: CDTA1 xb (+1x) to zin.
+* Spare outputs go to vcm in pairs whose currents cancel: CDTA1 xe with xf, and CDTA1 xc
+* (-gm1 v1) with CDTA2 xb (+gm2 v1), so the vcm buffer carries only (gm2 - gm1) v1.
+* CDTA1's n and CDTA3's n carry no signal; their CDUs hold them at vcm (left open here).
 .include cdta.sp
 .include caps.sp
 .subckt core node1 node2 tail1 tail2 tail3 io1 io2 io3 io4 zin pk_p pk_n vz vcm vbn vbnc vbp vbpc vdd vss
 *     p   n     z     xa xb  xc  xe  xf  tail
-x1   p1  n1nc  node1 p2 vcm zin vcm vcm tail1 vz vcm vbn vbnc vbp vbpc vdd vss cdta
-x2   p2  n2    node1 n2 n3  vcm io2 io4 tail2 vz vcm vbn vbnc vbp vbpc vdd vss cdta
-x3   p3nc n3   node2 p1 pk_p pk_n io3 io1 tail3 vz vcm vbn vbnc vbp vbpc vdd vss cdta
+x1   p1  n1nc  node1 p2 zin vcm vcm vcm tail1 vz vcm vbn vbnc vbp vbpc vdd vss cdta
+x2   p2  n2    node1 n2 vcm p3  io2 io4 tail2 vz vcm vbn vbnc vbp vbpc vdd vss cdta
+x3   p3  n3nc  node2 p1 pk_p pk_n io3 io1 tail3 vz vcm vbn vbnc vbp vbpc vdd vss cdta
 xc   node1 node2 vss caps
 .ends core

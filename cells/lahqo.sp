@@ -3,7 +3,14 @@
 * iref: 10 uA from the bench into the pin. en: high enables. d0..d7: tail code (d0 the LSB).
 * osc: comparator output for the trim search. vcm: the mid-rail level, brought out for the load.
 * Until rdy (bias self-timed, design review R5) node 1 is held at vzk = VZ + 30 mV (the start kick)
-* and node 2 at VZ; rdy releases both nodes and the amplitude loop's integrator together.
+* and node 2 at VZ, and the three OTA tails are open. rdy closes the tails; about 0.5 us later, once
+* the OTAs' turn-on transients have been absorbed by the holds, rel releases both nodes and the
+* amplitude loop's integrator and soft start together. Released with the tails, the turn-on
+* transients kicked the loop to about 17 uA on io1 at once, which then decayed and regrew into a
+* 12 % overshoot (docs/failures.md). With the tails open while held, no OTA drives
+* a CDU input, so the holds carry only offsets: with the tails on, node 2's hold and the OTA
+* reference vz formed a positive loop (vz up, OTA2 into p3, CDU3 into node 2, vz up) that latched
+* vz at 1.67 V during start-up (docs/failures.md).
 .include core.sp
 .include bias.sp
 .include dac.sp
@@ -11,19 +18,41 @@
 .include zcd.sp
 .subckt lahqo vdd vss iref en d0 d1 d2 d3 d4 d5 d6 d7 io1 io2 io3 io4 osc vcm
 xbias iref en rdy vcm vz vzk vbn vbnc vbp vbpc iamp idac vdd vss bias
-xdac d0 d1 d2 d3 d4 d5 d6 d7 tail2 tail3 ita idac vbn vbnc vbp vbpc vdd vss dac
-xampl pk_p pk_n ita tail1 iamp en rdy vcm vbn vbnc vbp vbpc vdd vss ampl
+xdac d0 d1 d2 d3 d4 d5 d6 d7 it2 it3 ita idac vbn vbnc vbp vbpc vdd vss dac
+xampl pk_p pk_n ita it1 iamp en rel vcm vbn vbnc vbp vbpc vdd vss ampl
 xzcd zin osc en vcm vbn vbnc vbp vbpc vdd vss zcd
 xcore node1 node2 tail1 tail2 tail3 io1 io2 io3 io4 zin pk_p pk_n vz vcm vbn vbnc vbp vbpc vdd vss core
-* rdyb for the holds: a minimum inverter (it drives four small gates).
-xin rdyb rdy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xip rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* rdyb for the holds: a small inverter (it drives two 4 um gates).
+xin rdyb rdy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xip rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* Tail switches, closed by rdy: W = 20 um at minimum L drops about 3 mV at the code-255 tail
+* (81 uA, V_GS about 1.4 V at ss_cold), against the tail's 50 mV headroom margin (R1). Their gate
+* rdyt rises slowly (a weak W = 0.42 L = 20 um pull-up on about 0.1 pF: some 100 ns), so the tails
+* ramp in: closed at once, the open copies' collapsed outputs pulled the tail nodes down and the
+* OTAs put a 79 uA spike on io1 at the release (docs/failures.md). rdyt falls at once with rdy.
+xtu rdyt rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtd rdyt rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xt1 tail1 rdyt it1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xt2 tail2 rdyt it2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xt3 tail3 rdyt it3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* rel: rdy delayed by about 0.5 us, self-timed: a weak pull-up (W = 0.42 L = 20 um, about 1.3 uA)
+* charges an nfet gate capacitor (W = L = 10 um, about 0.85 pF) to the next inverter's threshold;
+* the pull-down resets it at once when rdy falls. Two inverters square the slow ramp.
+xdu dly rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdd dly rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdc vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr1n relb dly vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xr1p relb dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xr2n rel relb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xr2p rel relb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * Holds: transmission gates, both halves needed since the nodes sit near 1.1 V, where neither
-* device alone is strongly on at ss_cold. W sets an on-resistance of a few kOhm, so a few uA of
-* start-up imbalance moves a held node by only millivolts; minimum L keeps the channel charge
-* (under 1 fC) negligible against the kick (30 mV x 4.6 pF = 138 fC).
-xh1n node1 rdyb vzk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xh1p node1 rdy vzk vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xh2n node2 rdyb vz vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xh2p node2 rdy vz vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* device alone is strongly on. W = 4 + 16 um gives about 1 kOhm at tt, so the 4 uA that CDU3
+* draws at the kick moves a held node by about 4 mV (W = 2 + 4 um gave 15 to 20 mV,
+* benches/bias.sp); at ss_cold both halves are near threshold and the hold is weak (open for the
+* corners release). Minimum L keeps the channel charge (about 3 fC) small against the kick
+* (30 mV x 4.6 pF = 138 fC).
+xh1n node1 relb vzk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh1p node1 rel vzk vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xh2n node2 relb vz vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh2p node2 rel vz vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends lahqo

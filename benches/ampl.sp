@@ -1,0 +1,106 @@
+* ampl block bench: amplitude loop closed round a behavioural envelope model of the oscillator
+* Run 1 (closed loop, mode 0, f0 = 5 MHz): en at 0.1 us, rdy at 1.6 us; the envelope A (internal
+*   peak, uA) obeys d(ln A)/dt = (delta - deq)*w0/2 with delta = itail1/ita - 1 from the cell,
+*   starting from the 4 uA kick; ipk_p/ipk_n get +-A sin(2 pi f t). Prints t90_us,
+*   overshoot_pct, delta_pct, amp_ua, ripple_pct, idd_ua, ref_ua (the reference sink, target
+*   0.1989 uA), vpin_mv (pin swing, peak).
+* Run 2 (open loop, mode 1, 5 MHz): rdy at 5 us; A = 10 uA (rect_err_pct: the rectified current
+*   into vint, integrator held, against (2/pi)*10 uA/32), then 14 uA from 5 us (delta_min_pct at
+*   24 us; 14 uA keeps m1 above zero current, so the inputs stay regulated: vpin12_mv), then 0
+*   (delta_max_pct at 38 us).
+* Runs 3 and 4: as run 2 up to 5 us at 2.5 MHz and 9 MHz: rect_err_2m5_pct, rect_err_9m_pct.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/bias.sp
+.include ../cells/ampl.sp
+.param vdd=1.8
+.param it=31u f0=5e6 deq=-0.05 w0=31.4159265e6
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+* the bias cell, enabled, fed from the bench's 10 uA reference
+vrefb vrefb 0 {vdd}
+irefb vrefb irefb 10u
+venb enb 0 {vdd}
+xb irefb enb rdyb vcm vz vzk vbn vbnc vbp vbpc iampb idacb vddb 0 bias
+viampb iampb 0 {vdd-1.1}
+vidacb idacb 0 {vdd-1.1}
+vmode mode 0 0
+vfr fr 0 {f0}
+ven en 0 pwl(0 0 0.1u 0 0.11u {vdd})
+brdy rdy 0 v = {vdd}*u(time-1.6u-3.4u*v(mode))
+* bench reference (the bias cell sinks 10 uA out of iref_amp) and the DAC's I_T sink
+iref iref_amp 0 10u
+iita ita 0 {it}
+* CDTA1's tail node, held at 0.35 V; the cell sinks itail1 from it
+vtail itail1 0 0.35
+* envelope model: la = ln(A/1uA), held until rdy in mode 0
+brun run 0 v = v(rdy)/{vdd}*(1-v(mode))
+bdl dl 0 v = -i(vtail)/{it} - 1
+bla 0 la i = 1n*v(run)*(v(dl)-{deq})*{w0}/2
+cla la 0 1n ic=1.386294
+* open-loop amplitude (uA), mode 1
+vaol aol 0 pwl(0 0 0.5u 0 0.6u 10 5u 10 5.1u 12 34u 12 34.1u 0)
+bamp amp 0 v = (1-v(mode))*exp(min(v(la),3.5)) + v(mode)*v(aol)
+bp 0 ipk_p i = 1e-6*v(amp)*sin(2*pi*v(fr)*time)*(v(run)+v(mode))
+bn 0 ipk_n i = -1e-6*v(amp)*sin(2*pi*v(fr)*time)*(v(run)+v(mode))
+* CDTA3's x outputs: about 50 fF each
+cpp ipk_p 0 50f
+cpn ipk_n 0 50f
+xa ipk_p ipk_n ita itail1 iref_amp en rdy vcm vbn vbnc vbp vbpc vdd 0 ampl
+.control
+set num_threads=1
+save v(amp) v(dl) i(vdd) v(ipk_p) @m.xa.xmo1.msky130_fd_pr__nfet_01v8[id]
+tran 2n 30u 0 2n uic
+meas tran t90 when v(amp)=9 rise=1
+meas tran apk max v(amp) from=1.6u to=30u
+meas tran aset avg v(amp) from=25u to=30u
+meas tran dset avg v(dl) from=25u to=30u
+meas tran dmx max v(dl) from=29u to=30u
+meas tran dmn min v(dl) from=29u to=30u
+meas tran ion avg i(vdd) from=25u to=30u
+meas tran iref avg @m.xa.xmo1.msky130_fd_pr__nfet_01v8[id] from=25u to=30u
+meas tran vppk max v(ipk_p) from=25u to=30u
+meas tran vpmn min v(ipk_p) from=25u to=30u
+let t90_us = 1e6*(t90-0.1u)
+let overshoot_pct = 100*(apk-aset)/aset
+let delta_pct = 100*dset
+let amp_ua = aset
+let ripple_pct = 100*(dmx-dmn)/2
+let idd_ua = -1e6*ion - 1e6*31e-6
+let ref_ua = 7e6*iref
+let vpin_mv = 1e3*(vppk-vpmn)/2
+print t90_us overshoot_pct delta_pct amp_ua ripple_pct idd_ua ref_ua vpin_mv
+reset
+alter vmode dc=1
+save v(dl) v(ipk_p) @m.xa.xqo.msky130_fd_pr__pfet_01v8[id] @m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id] @m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
+tran 2n 46u 0 2n uic
+let irt = @m.xa.xqo.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
+meas tran irect avg irt from=2u to=5u
+meas tran dmax avg v(dl) from=45u to=46u
+meas tran dmin avg v(dl) from=33u to=34u
+meas tran vp2 max v(ipk_p) from=33u to=34u
+meas tran vm2 min v(ipk_p) from=33u to=34u
+let rect_err_pct = 100*(abs(irect)/(10e-6*2/pi/32) - 1)
+let delta_max_pct = 100*dmax
+let delta_min_pct = 100*dmin
+let vpin12_mv = 1e3*(vp2-vm2)/2
+print rect_err_pct delta_min_pct delta_max_pct vpin12_mv
+reset
+alter vmode dc=1
+alter vfr dc=2.5e6
+save @m.xa.xqo.msky130_fd_pr__pfet_01v8[id] @m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id] @m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
+tran 2n 5u 0 2n uic
+let irt = @m.xa.xqo.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
+meas tran irect avg irt from=2u to=4.8u
+let rect_err_2m5_pct = 100*(abs(irect)/(10e-6*2/pi/32) - 1)
+print rect_err_2m5_pct
+reset
+alter vmode dc=1
+alter vfr dc=9e6
+save @m.xa.xqo.msky130_fd_pr__pfet_01v8[id] @m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id] @m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
+tran 1n 5u 0 1n uic
+let irt = @m.xa.xqo.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
+meas tran irect avg irt from=2u to=4.8u
+let rect_err_9m_pct = 100*(abs(irect)/(10e-6*2/pi/32) - 1)
+print rect_err_9m_pct
+.endc
+.end

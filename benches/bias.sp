@@ -1,0 +1,131 @@
+* lahqo bias block bench: bus levels, unit currents, iamp, idac, en -> rdy with the real bus loads and
+* the two held loop nodes, vz and vzk at rdy, supply current on and off, VCM hold
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/bias.sp
+.param vdd=1.8
+vs vdd 0 {vdd}
+* bench reference from its own supply (not vdd)
+iiref 0 iref dc 10u
+* en: low until 0.5 us, high until 8 us, low again
+ven en 0 pwl(0 0 0.5u 0 0.51u {vdd} 8u {vdd} 8.01u 0)
+xb iref en rdy vcm vz vzk vbn vbnc vbp vbpc iamp idac vdd 0 bias
+* bus loads of the IP: gate area summed from cells/cdu.sp, ota.sp (cdta x3), dac.sp, ampl.sp, zcd.sp
+* at 8.5 fF/um2: vbn 257 um2, vbnc 342, vbp 1076, vbpc 154, vz 48 (OTA ref gates), vcm 40
+cbn vbn 0 2.19p
+cbnc vbnc 0 2.91p
+cbp vbp 0 9.15p
+cbpc vbpc 0 1.31p
+cz vz 0 0.41p
+ccm vcm 0 0.34p
+* the holds of cells/lahqo.sp (transmission gates, rdyb from its own supply) onto node 1 and node 2,
+* 4.6 pF each (C1, C2 and the z-node devices). While held, CDU3 draws gm2 x kick ~4 uA out of node 2.
+vs4 vdd4 0 {vdd}
+xin rdyb rdy 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xip rdyb rdy vdd4 vdd4 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xh1n node1 rdyb vzk 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh1p node1 rdy vzk vdd4 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh2n node2 rdyb vz 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh2p node2 rdy vz vdd4 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cn1 node1 0 4.6p
+cn2 node2 0 4.6p
+bn2 node2 0 i = 4u*(v(en)/{vdd})*(1 - v(rdy)/{vdd})
+* iamp into a PMOS diode near vdd - 1.1 V, idac into the DAC's PMOS diode near vdd - 1.2 V
+viamp viam 0 {vdd-1.1}
+vmia viam iamp 0
+vidac idac 0 {vdd-1.2}
+* kit unit sources on the bus: NMOS sink to 0.6 V, PMOS source to vdd - 0.6 V
+xun1 un1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xun2 un2 vbnc un1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vun un2 0 0.6
+* (the PMOS test unit has its own supply, so idd_ua is the cell's alone)
+vs2 vdd2 0 {vdd}
+xup1 up1 vbp vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup2 up2 vbpc up1 vdd2 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vup up2 0 {vdd-0.6}
+* VCM: +-5 uA at 5 MHz from 4 to 6 us (the real AC load); DC loads +3 uA (6-7 us) and -3 uA (7-8 us)
+icm 0 vcm sin(0 5u 5meg 4u)
+icmd 0 vcm pwl(0 0 6u 0 6.01u 3u 7u 3u 7.01u -3u 7.9u -3u 7.91u 0)
+.control
+set num_threads=1
+save vcm vz vzk vbn vbnc vbp vbpc en rdy node1 node2 vs#branch vun#branch vup#branch vmia#branch vidac#branch
+tran 2n 10u 0 2n
+meas tran vcm_v avg v(vcm) from=3.5u to=4u
+meas tran vz_v avg v(vz) from=3.5u to=4u
+meas tran vzk_v avg v(vzk) from=3.5u to=4u
+meas tran vbn_v avg v(vbn) from=3.5u to=4u
+meas tran vbnc_v avg v(vbnc) from=3.5u to=4u
+meas tran vbp_v avg v(vbp) from=3.5u to=4u
+meas tran vbpc_v avg v(vbpc) from=3.5u to=4u
+meas tran iun avg i(vun) from=3.5u to=4u
+meas tran iup avg i(vup) from=3.5u to=4u
+meas tran iam avg i(vmia) from=3.5u to=4u
+meas tran ida avg i(vidac) from=3.5u to=4u
+meas tran idd avg i(vs) from=3.5u to=4u
+meas tran ioff avg i(vs) from=9.5u to=10u
+let t_r = 0
+let t_rf = 0
+meas tran t_en when v(en)=0.9 rise=1
+meas tran t_r when v(rdy)=0.9 rise=1
+meas tran t_rf when v(rdy)=0.9 fall=1
+meas tran t_ef when v(en)=0.9 fall=1
+meas tran vz_r find v(vz) when v(rdy)=0.17 rise=1
+meas tran vzk_r find v(vzk) when v(rdy)=0.17 rise=1
+meas tran n1_r find v(node1) when v(rdy)=0.17 rise=1
+meas tran n2_r find v(node2) when v(rdy)=0.17 rise=1
+meas tran vcm_r find v(vcm) when v(rdy)=0.17 rise=1
+meas tran vcm_max max v(vcm) from=5u to=6u
+let t_r2 = t_r + 0.5u
+meas tran vz_relmax max v(vz) from=$&t_r to=$&t_r2
+meas tran vz_relmin min v(vz) from=$&t_r to=$&t_r2
+meas tran vcm_min min v(vcm) from=5u to=6u
+meas tran vcm_p avg v(vcm) from=6.8u to=7u
+meas tran vcm_m avg v(vcm) from=7.7u to=7.9u
+echo "vcm_v = $&vcm_v"
+echo "vz_v = $&vz_v"
+echo "vzk_v = $&vzk_v"
+let a = 1000*(vzk_v - vz_v)
+echo "vzk_minus_vz_mv = $&a"
+echo "vbn_v = $&vbn_v"
+echo "vbnc_v = $&vbnc_v"
+echo "vbp_v = $&vbp_v"
+echo "vbpc_v = $&vbpc_v"
+let a = -1e6*iun
+echo "iunit_n_ua = $&a"
+let a = 1e6*iup
+echo "iunit_p_ua = $&a"
+let a = 1e6*iam
+echo "iamp_ua = $&a"
+let a = -1e6*ida
+echo "idac_ua = $&a"
+* t_r = 0 means rdy never rose (the measure failed); then the figures at rdy are not valid.
+* The *_at_rdy figures are taken as rdy starts to rise (0.17 V), before the release's own steps
+* (hold-gate charge, the end of node 2's load), which vz_release_* reports.
+let a = 1e6*(t_r - t_en)
+echo "t_rdy_us = $&a"
+let a = 1e9*(t_rf - t_ef)
+echo "t_rdy_fall_ns = $&a"
+let a = 1000*(vz_r - vz_v)
+echo "vz_at_rdy_mv = $&a"
+let a = 1000*(vzk_r - vzk_v)
+echo "vzk_at_rdy_mv = $&a"
+let a = 1000*(n2_r - vz_v)
+echo "node2_at_rdy_mv = $&a"
+let a = 1000*(n1_r - vzk_v)
+echo "node1_at_rdy_mv = $&a"
+let a = 1000*(vcm_r - vcm_v)
+echo "vcm_at_rdy_mv = $&a"
+* vz step at the release (the held node 2 stops drawing ~4 uA from the vz buffer)
+let a = 1000*(vz_relmax - vz_v)
+echo "vz_release_max_mv = $&a"
+let a = 1000*(vz_relmin - vz_v)
+echo "vz_release_min_mv = $&a"
+let a = -1e6*idd
+echo "idd_ua = $&a"
+let a = -1e6*ioff
+echo "ioff_ua = $&a"
+let a = 500*(vcm_max - vcm_min)
+echo "vcm_ripple_mv = $&a"
+let a = 1000*(vcm_p - vcm_m)
+echo "vcm_load_shift_mv = $&a"
+.endc
+.end

@@ -1,0 +1,267 @@
+* lahqo cdta block bench: alpha, beta, Gm at 10 uA peak over the tail range, excess phase at 5 MHz,
+* z-node conductance, input impedance, HD3, tail headroom (design review R1), loop excess phase
+* (design review R3), supply current and x-output DC offset. One run per corner: the sign-off
+* swaps the models, the temperature and vdd.
+*
+* Tail sinks are modelled like the DAC's: ideal I_T into a wide-swing cascoded NMOS diode (bottom
+* W=0.8 um per uA, L=2; cascode same W, L=0.5, gate vbnc), cascoded copy into the tail.
+* x outputs are held at vcm by 0 V sources (they feed low-impedance inputs at vcm).
+* Instances: xc1 (31 uA tail): p driven by an AC current, z held at vz by vz1 (iz = i(vz1));
+*            xc2 (31 uA tail): n driven; xc3/xc4/xc5 (31/14.6/81 uA tails): z driven by vz + sig.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.include ../cells/bias.sp
+.include ../cells/cdta.sp
+
+vs vdd 0 {vdd}
+vsd1 vdd1 0 {vdd}
+* the bias cell, enabled, fed from the bench's 10 uA reference
+vrefb vrefb 0 {vdd}
+irefb vrefb irefb 10u
+venb enb 0 {vdd}
+xb irefb enb rdyb vcm vz vzk vbn vbnc vbp vbpc iampb idacb vdd 0 bias
+viampb iampb 0 {vdd-1.1}
+vidacb idacb 0 {vdd-1.1}
+
+.subckt tsink tail vbnc vdd vss it=31u
+it0 vdd g {it}
+xk1 m g vss vss sky130_fd_pr__nfet_01v8 w={0.8*it/1u} l=2
+xk2 g vbnc m vss sky130_fd_pr__nfet_01v8 w={0.8*it/1u} l=0.5
+xk3 mt g vss vss sky130_fd_pr__nfet_01v8 w={0.8*it/1u} l=2
+xk4 tail vbnc mt vss sky130_fd_pr__nfet_01v8 w={0.8*it/1u} l=0.5
+.ends tsink
+
+* ---- xc1: p input, supply current, offsets, gz ----
+ip1 0 p1 dc 0 ac 1
+vz1 z1 vz 0
+vxa1 xa1 vcm 0
+vxb1 xb1 vcm 0
+vxc1 xc1 vcm 0
+vxe1 xe1 vcm 0
+vxf1 xf1 vcm 0
+xc1 p1 n1 z1 xa1 xb1 xc1 xe1 xf1 t1 vz vcm vbn vbnc vbp vbpc vdd1 0 cdta
+xs1 t1 vbnc vdd 0 tsink it=31u
+* ---- xc2: n input ----
+in2 0 n2 dc 0 ac 1
+vz2 z2 vz 0
+xc2 p2 n2 z2 vcm vcm vcm vcm vcm t2 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
+xs2 t2 vbnc vdd 0 tsink it=31u
+* ---- xc3..xc5: ota, z = vz + sig ----
+vsig3 sig3 0 dc 0 ac 1 sin(0 0.07 1meg)
+vsig4 sig4 0 dc 0 sin(0 0.13 1meg)
+vsig5 sig5 0 dc 0 sin(0 0.035 1meg)
+ez3 z3 vz sig3 0 1
+ez4 z4 vz sig4 0 1
+ez5 z5 vz sig5 0 1
+vxa3 xa3 vcm 0
+vxb3 xb3 vcm 0
+vxc3 xc3 vcm 0
+vxe3 xe3 vcm 0
+vxf3 xf3 vcm 0
+vxa4 xa4 vcm 0
+vxa5 xa5 vcm 0
+xc3 p3 n3 z3 xa3 xb3 xc3 xe3 xf3 t3 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
+xc4 p4 n4 z4 xa4 vcm vcm vcm vcm t4 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
+xc5 p5 n5 z5 xa5 vcm vcm vcm vcm t5 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
+xs3 t3 vbnc vdd 0 tsink it=31u
+xs4 t4 vbnc vdd 0 tsink it=14.6u
+xs5 t5 vbnc vdd 0 tsink it=81u
+* ---- knee of the tail sinks: sweep their drain ----
+vk31 k31 0 0.6
+vk81 k81 0 0.6
+xs6 k31 vbnc vdd 0 tsink it=31u
+xs7 k81 vbnc vdd 0 tsink it=81u
+
+.control
+set num_threads=1
+* figures are kept in shell variables (a plot's vectors vanish with the next analysis)
+save all @m.xc3.xota.xm1a.msky130_fd_pr__nfet_01v8[id] @m.xc3.xota.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xc3.xota.xm1b.msky130_fd_pr__nfet_01v8[id] @m.xc3.xota.xm2b.msky130_fd_pr__nfet_01v8[id]
+* --- DC operating point: supply current, x offsets, tail voltages, input levels ---
+op
+let t = -1e6*i(vsd1)
+set idd_ua = $&t
+let t = 1e6*i(vxa1)
+set xoff_a_ua = $&t
+let t = 1e6*i(vxb1)
+set xoff_b_ua = $&t
+let t = 1e6*i(vxc1)
+set xoff_c_ua = $&t
+let t = 1e6*i(vxe1)
+set xoff_e_ua = $&t
+let t = 1e6*i(vxf1)
+set xoff_f_ua = $&t
+let t = 1e9*i(vz1)
+set zoff_na = $&t
+let t = v(t1)
+set tail31_v = $&t
+let t = v(t5)
+set tail81_v = $&t
+let t = 1000*(v(p1) - v(vcm))
+set vp_minus_vcm_mv = $&t
+let t = 1000*(v(n2) - v(vcm))
+set vn_minus_vcm_mv = $&t
+* --- AC, one excitation at a time (the bias bus couples the instances), single points 1 kHz, 5 MHz ---
+* alpha at 1 kHz; excess phase at 5 MHz (ideal 0 for p->z and for the ota, 180 for n->z); |Zin| at 5 MHz
+alter @in2[acmag] = 0
+alter @vsig3[acmag] = 0
+ac lin 1 1k 1k
+let t = abs(i(vz1))
+set alpha_p = $&t
+ac lin 1 5meg 5meg
+let t = -180/pi*cph(i(vz1))
+set phi_p_deg = $&t
+let t = abs(v(p1))
+set zin_p_ohm = $&t
+alter @ip1[acmag] = 0
+alter @in2[acmag] = 1
+ac lin 1 1k 1k
+let t = abs(i(vz2))
+set alpha_n = $&t
+ac lin 1 5meg 5meg
+let t = -180/pi*cph(-i(vz2))
+set phi_n_deg = $&t
+let t = abs(v(n2))
+set zin_n_ohm = $&t
+alter @in2[acmag] = 0
+alter @vsig3[acmag] = 1
+ac lin 1 5meg 5meg
+let t = -180/pi*cph(i(vxa3))
+set phi_ota_deg = $&t
+* the other outputs: "-" outputs against 180 deg (io1 is CDTA3 xf, io2 is CDTA2 xe)
+let t = -180/pi*cph(i(vxb3))
+set phi_ota_b_deg = $&t
+let t = -180/pi*cph(-i(vxc3))
+set phi_ota_c_deg = $&t
+let t = -180/pi*cph(i(vxe3))
+set phi_ota_e_deg = $&t
+let t = -180/pi*cph(-i(vxf3))
+set phi_ota_f_deg = $&t
+let t = $phi_p_deg + $phi_ota_deg
+set unshared_phase_deg = $&t
+let t = 2*$phi_ota_deg + $phi_n_deg + $phi_p_deg
+set loop_phase_deg = $&t
+* --- knee (1 % current drop from its value at 0.6 V) of the 31 uA and 81 uA sinks ---
+* (a failed meas would keep an old value: knee31 and knee81 are set to -1 first)
+let knee31 = -1
+dc vk31 0.05 0.6 0.01
+let r31 = i(vk31)/i(vk31)[length(i(vk31))-1]
+meas dc knee31 when r31=0.99 cross=1
+set knee31_v = $&knee31
+let knee81 = -1
+dc vk81 0.05 0.6 0.01
+let r81 = i(vk81)/i(vk81)[length(i(vk81))-1]
+meas dc knee81 when r81=0.99 cross=1
+set knee81_v = $&knee81
+* --- z-node output conductance: largest slope over vz +- 0.15 V ---
+dc vz1 -0.15 0.15 0.01
+let gzv = 1e6*abs(deriv(i(vz1)))
+meas dc gz max gzv
+set gz_us = $&gz
+* --- beta: output current change over the pair's differential drain current change, +-5 mV ---
+dc vsig3 -0.005 0.005 0.005
+let dpair = @m.xc3.xota.xm1a.msky130_fd_pr__nfet_01v8[id] + @m.xc3.xota.xm2a.msky130_fd_pr__nfet_01v8[id] - @m.xc3.xota.xm1b.msky130_fd_pr__nfet_01v8[id] - @m.xc3.xota.xm2b.msky130_fd_pr__nfet_01v8[id]
+let dd = dpair[2] - dpair[0]
+let t = (i(vxa3)[2] - i(vxa3)[0])/dd
+set beta_a = $&t
+let t = (i(vxb3)[2] - i(vxb3)[0])/dd
+set beta_b = $&t
+let t = -(i(vxc3)[2] - i(vxc3)[0])/dd
+set beta_c = $&t
+let t = (i(vxe3)[2] - i(vxe3)[0])/(2*dd)
+set beta_e = $&t
+let t = -(i(vxf3)[2] - i(vxf3)[0])/(2*dd)
+set beta_f = $&t
+* a DC sweep leaves its source at the last value: put the swept sources back
+alter vz1 dc = 0
+alter vsig3 dc = 0
+* --- large-signal Gm: 1 MHz sine on z (on vz), amplitude iterated to a 10 uA peak fundamental at xa ---
+set a3 = 0.07
+set a4 = 0.13
+set a5 = 0.035
+repeat 4
+  alter @vsig3[sin] = [ 0 $a3 1meg ]
+  alter @vsig4[sin] = [ 0 $a4 1meg ]
+  alter @vsig5[sin] = [ 0 $a5 1meg ]
+  tran 2n 3u 1u
+  let w = 2*pi*1e6
+  let s1 = i(vxa3)*sin(w*time)
+  let c1 = i(vxa3)*cos(w*time)
+  let s3 = i(vxa3)*sin(3*w*time)
+  let c3 = i(vxa3)*cos(3*w*time)
+  let s4 = i(vxa4)*sin(w*time)
+  let s5 = i(vxa5)*sin(w*time)
+  meas tran is1 integ s1 from=2u to=3u
+  meas tran ic1 integ c1 from=2u to=3u
+  meas tran is3 integ s3 from=2u to=3u
+  meas tran ic3 integ c3 from=2u to=3u
+  meas tran is4 integ s4 from=2u to=3u
+  meas tran is5 integ s5 from=2u to=3u
+  meas tran tmin3 min v(t3) from=2u to=3u
+  meas tran tmin5 min v(t5) from=2u to=3u
+  let i1 = 2e6*sqrt(is1^2 + ic1^2)
+  let i3 = 2e6*sqrt(is3^2 + ic3^2)
+  let g3 = i1/$a3
+  let g4 = 2e6*abs(is4)/$a4
+  let g5 = 2e6*abs(is5)/$a5
+  let t = 1e6*g3
+  set gm_us = $&t
+  let t = 1e6*g4
+  set gm14_us = $&t
+  let t = 1e6*g5
+  set gm81_us = $&t
+  let t = 20*log10(i3/i1)
+  set hd3_dbc = $&t
+  let t = 1e6*i1
+  set i1_ua = $&t
+  let t = 1000*(tmin3 - $knee31_v)
+  set tail_margin_mv = $&t
+  let t = 1000*(tmin5 - $knee81_v)
+  set tail_margin81_mv = $&t
+  let t = 10e-6/g3
+  set a3 = $&t
+  let t = 10e-6/g4
+  set a4 = $&t
+  let t = 10e-6/g5
+  set a5 = $&t
+end
+echo "alpha_p = $alpha_p"
+echo "alpha_n = $alpha_n"
+echo "phi_p_deg = $phi_p_deg"
+echo "phi_n_deg = $phi_n_deg"
+echo "phi_ota_deg = $phi_ota_deg"
+echo "loop_phase_deg = $loop_phase_deg"
+echo "unshared_phase_deg = $unshared_phase_deg"
+echo "phi_ota_b_deg = $phi_ota_b_deg"
+echo "phi_ota_c_deg = $phi_ota_c_deg"
+echo "phi_ota_e_deg = $phi_ota_e_deg"
+echo "phi_ota_f_deg = $phi_ota_f_deg"
+echo "beta_a = $beta_a"
+echo "beta_b = $beta_b"
+echo "beta_c = $beta_c"
+echo "beta_e = $beta_e"
+echo "beta_f = $beta_f"
+echo "gm_us = $gm_us"
+echo "gm14_us = $gm14_us"
+echo "gm81_us = $gm81_us"
+echo "i1_ua = $i1_ua"
+echo "hd3_dbc = $hd3_dbc"
+echo "gz_us = $gz_us"
+echo "zin_p_ohm = $zin_p_ohm"
+echo "zin_n_ohm = $zin_n_ohm"
+echo "tail31_v = $tail31_v"
+echo "tail81_v = $tail81_v"
+echo "knee31_v = $knee31_v"
+echo "knee81_v = $knee81_v"
+echo "tail_margin_mv = $tail_margin_mv"
+echo "tail_margin81_mv = $tail_margin81_mv"
+echo "idd_ua = $idd_ua"
+echo "xoff_a_ua = $xoff_a_ua"
+echo "xoff_b_ua = $xoff_b_ua"
+echo "xoff_c_ua = $xoff_c_ua"
+echo "xoff_e_ua = $xoff_e_ua"
+echo "xoff_f_ua = $xoff_f_ua"
+echo "zoff_na = $zoff_na"
+echo "vp_minus_vcm_mv = $vp_minus_vcm_mv"
+echo "vn_minus_vcm_mv = $vn_minus_vcm_mv"
+.endc
+.end

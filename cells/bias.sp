@@ -1,0 +1,301 @@
+* lahqo bias: mirrors of the bench reference, the bias bus (vbn vbnc vbp vbpc), VCM, VZ, VZK,
+* the amplitude-loop reference sink (iamp), the DAC reference sink (idac), power-down and rdy.
+* The bus, as every block sizes its sources against it:
+*   vbn   gate of the NMOS unit source, nfet_01v8 W=2 L=2, at 2.5 uA
+*   vbnc  gate of its wide-swing cascode (nfet W=2 L=0.5): the unit's V_DS near 0.18 V, so a unit
+*         sink keeps its current down to about 0.25 V at its output
+*   vbp   gate of the PMOS unit source, pfet_01v8 W=4 L=2, at 2.5 uA
+*   vbpc  gate of its wide-swing cascode (pfet W=4 L=0.5), compliance to about vdd - 0.3 V
+*   vcm   vdd/2, buffered: p, n, the outputs, the detector and comparator inputs
+*   vz    z-node and OTA reference level: the gate of a replica nfet W=4 L=1 at 10 uA whose source
+*         is lifted so that the OTA tail node keeps the tail sink's headroom (design review R1):
+*         1.152 V at tt, 1.132 V at ss_cold, 1.213 V at ss_hot, 1.097 V at ff_cold (benches/bias.sp)
+*   vzk   vz + 30 mV, buffered: the node-1 hold level (the start kick)
+* Devices: nfet_01v8, pfet_01v8, cap_mim_m3_1 only.
+* Areas and perimeters in um (the models set scale=1u): ad=as=0.29*W, pd=ps=2*(W+0.29).
+.subckt bias iref en rdy vcm vz vzk vbn vbnc vbp vbpc iamp idac vdd vss
+*
+* --- enable: enb for the pull-downs, en for the pull-ups ---
+xie1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter, minimum
+xie1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter, minimum
+*
+* --- reference: the bench's 10 uA into four unit diodes (each nfet W=2 L=2 at 2.5 uA = the vbn law).
+*     Always on: the bench keeps pushing iref while en is low. ---
+xr1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit diode, separate instance for matching
+xr2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit diode, separate instance for matching
+xr3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit diode, separate instance for matching
+xr4 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit diode, separate instance for matching
+xsn vbn en iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pass to the vbn bus; on with en high (vbn < 0.8 V, Vgs >= 0.9 V)
+xpn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbn to vss when en is low
+*
+* --- vbp: four pfet W=4 L=2 diodes at 10 uA (4 x 2.5 uA, the unit law), sunk by four unit nfets;
+*     10 uA and the slew boost below let the vbp bus (9.2 pF of PMOS gates) settle within the rdy budget. ---
+xbp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit diode, 2.5 uA each
+xbps1 vbpk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink on the reference diode (valid before vbn is charged), uncascoded
+xbp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit diode, 2.5 uA each
+xbps2 vbpk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink on the reference diode (valid before vbn is charged), uncascoded
+xbp3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit diode, 2.5 uA each
+xbps3 vbpk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink on the reference diode (valid before vbn is charged), uncascoded
+xbp4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit diode, 2.5 uA each
+xbps4 vbpk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink on the reference diode (valid before vbn is charged), uncascoded
+xbpk vbp en vbpk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch: the vbp sinks off when en is low
+xpp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbp to vdd when en is low
+* slew boost (start-up: 9.2 pF of PMOS gates on the bus): 12 more unit sinks (30 uA) pull vbp down
+* until a PMOS unit at vbp sources 70 % of a unit (pk rises), then they are cut; disarmed after rdy.
+xpk pk vbp pkv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit at vbp: sources 2.5 uA once vbp is at its level
+xpkv pkv armb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ detector supply, off after rdy
+xpks pk iref vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ 0.7 x unit from the reference diode: pk high at >= 70 %
+xbe1 bst pk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bst = NOR(pk, armb): boost while armed and vbp high
+xbe2 bst armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down
+xbe3 bn1 pk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
+xbe4 bst armb bn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
+xbe5 bstb bst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bstb inverter: the vz, vzk buffers wait for vbp (their input vzi is not valid before)
+xbe6 bstb bst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bstb inverter
+xbbs1 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 1 of 12: boost 30 uA
+xbbs2 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 2 of 12: boost 30 uA
+xbbs3 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 3 of 12: boost 30 uA
+xbbs4 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 4 of 12: boost 30 uA
+xbbs5 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 5 of 12: boost 30 uA
+xbbs6 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 6 of 12: boost 30 uA
+xbbs7 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 7 of 12: boost 30 uA
+xbbs8 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 8 of 12: boost 30 uA
+xbbs9 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 9 of 12: boost 30 uA
+xbbs10 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 10 of 12: boost 30 uA
+xbbs11 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 11 of 12: boost 30 uA
+xbbs12 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 12 of 12: boost 30 uA
+xbbk vbp bst vbbk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ boost switch
+*
+* --- vbpc: bus law, pfet W=0.84 L=2 diode at 2.5 uA (holds the PMOS unit's |V_DS| near 0.2 V) ---
+xbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ narrow diode: |Vgs| above the cascode's by the unit's V_DS
+xbpcs vbpck iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 2.5 uA on the reference diode
+xbpck vbpc en vbpck vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch: off when en is low
+xppc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbpc to vdd when en is low
+*
+* --- vbnc: bus law, nfet W=0.42 L=2 diode at 2.5 uA (holds the NMOS unit's V_DS near 0.18 V); four
+*     diode-source pairs (10 uA): 2.9 pF of cascode gates charge in ~0.3 us ---
+xbnc1 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ narrow diode at 2.5 uA: Vgs above the cascode's by the unit's V_DS
+xbncs1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit source 2.5 uA
+xbnc2 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ narrow diode at 2.5 uA: Vgs above the cascode's by the unit's V_DS
+xbncs2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit source 2.5 uA
+xbnc3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ narrow diode at 2.5 uA: Vgs above the cascode's by the unit's V_DS
+xbncs3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit source 2.5 uA
+xbnc4 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ narrow diode at 2.5 uA: Vgs above the cascode's by the unit's V_DS
+xbncs4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit source 2.5 uA
+xpnc vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbnc to vss when en is low
+*
+* --- iamp: cascoded sink of 10 uA, the amplitude loop's reference. Four units of W=2 L=1.81: under
+*     the vbnc cascode (V_DS ~0.18 V) a W=2 L=2 unit gives only 2.33 uA; the shorter source gives 2.50 uA ---
+xia1 ia1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.81 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA at V_DS 0.18 V (separate instances: matching)
+xiac1 iamp vbnc ia1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
+xia2 ia2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.81 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA at V_DS 0.18 V
+xiac2 iamp vbnc ia2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
+xia3 ia3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.81 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA at V_DS 0.18 V
+xiac3 iamp vbnc ia3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
+xia4 ia4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.81 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA at V_DS 0.18 V
+xiac4 iamp vbnc ia4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
+* --- idac: cascoded sink of 2.5 uA, the DAC's reference (same source device as iamp) ---
+xid id1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.81 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA at V_DS 0.18 V
+xidc idac vbnc id1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
+*
+* --- VZ replica: nfet W=4 L=1 at 10 uA, its source s held near 0.37 V at tt by a flipped voltage
+*     follower: s = vq - Vgs(xlev), vq from a diode like the vbnc one but longer (L=2.5: s 75 mV
+*     higher than with the vbnc diode itself, since the OTA tail sat at 0.23 V, below the DAC sink's
+*     knee, and its HD2 followed: docs/failures.md), on a private small node, so vzi is valid as soon
+*     as vbp is, without waiting for the 2.9 pF vbnc bus. It does not track over temperature well
+*     (open for the corners release, see the figures in the header). ---
+xq vq vq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ vbnc-like diode at 2.5 uA, L=2.5 (not 2): lifts s by 75 mV
+xqs vq vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA
+xlev y vq s vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ follower at 2.5 uA, weak inversion: s = vq - Vgs; wide (40 um) for a low Vgs
+xlb y vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA, the follower's current
+xh s y vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shunt device: sinks the replica's 10 uA + 2.5 uA; loop gain gm*ro of xlev
+xpy y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ y to vss when en is low
+xrz vzi vzi s vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of the OTA pair device, 10 uA
+xrzs1 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
+xrzs2 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
+xrzs3 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
+xrzs4 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
+*
+* --- az buffer: two-stage Miller follower (NMOS pair, PMOS mirror, PMOS common source, unit sinks);
+*     vz = vzi. Until rdy it holds node 2 (4.6 pF through the hold gate) and sources the ~4 uA that
+*     CDU3 draws from it (gm2 x the 30 mV kick); after rdy its load is OTA gates only. ---
+xazg azta bstb azt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid): the output is not pulled toward a false vzi
+xazt azt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 2 x unit 5 uA (V_DS >= 0.3 V at ss_cold)
+xaza azda vz azta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pair, feedback side: weak inversion, high gm (fast loop: the load step at release)
+xazb azdb vzi azta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pair, input side
+xazla azda azda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode 2.5 uA
+xazlb azdb azda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
+xazo vz azdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ output 3 x the mirror device: 7 uA at its density (no systematic offset)
+xazsg vz bstb azs0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink switch, as xazg
+xazs azs0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3  $ 3 x unit sink ~7 uA: gm of the output stage for the release step; the DC load only sources
+xazcc azdb vz sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ Miller cap: unity gain ~10 MHz; the hold gate's few kOhm isolate node 2's 4.6 pF
+* vz decoupling: sixteen nfet gate capacitors W=30 L=10 (about 2.6 pF each, 41 pF in all; short
+* fingers keep the channel's RC corner near 300 MHz). The follower's output is inductive (about
+* 110 uH at tt): 10 pF resonated with it at 4.7 MHz and put 5.3 mV at f on vz (a 4.6 deg
+* quadrature error); 41 pF puts the resonance near 2.3 MHz, below every 5 MHz code. The OTA references' gate capacitance couples
+* the pair sources' swing into vz: without it vz carried 1.8 mV at 2f, which entered every OTA as
+* HD2 of -28 dBc on io1 (docs/failures.md).
+xazd1 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd2 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd3 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd4 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd5 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd6 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd7 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd8 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd9 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd10 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd11 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd12 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd13 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd14 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd15 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd16 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazpu azdb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output device off when en is low
+xazpb azdb bstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output device off while vbp is not up
+* --- ak buffer: as az, input device 1.8x wider: vzk = vzi + ~30 mV (the start kick); its load is
+*     node 1 (4.6 pF, near-zero DC: gm1 and gm2 kick currents cancel) until rdy, nothing after ---
+xakg akta bstb akt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid): the output is not pulled toward a false vzi
+xakt akt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 2 x unit 5 uA
+xaka akda vzk akta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pair, feedback side: weak inversion, as az (fast)
+xakb akdb vzi akta vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ pair, input side 1.8x wider: +30 mV at tt (the kick; 2.3x gave 43 mV)
+xakla akda akda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode 2.5 uA
+xaklb akdb akda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
+xako vzk akdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ output 2 x the mirror device
+xaksg vzk bstb aks0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink switch, as xakg
+xaks aks0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ 2 x unit sink ~4.7 uA
+xakcc akdb vzk sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ Miller cap: as az
+xakpu akdb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output device off when en is low
+xakpb akdb bstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output device off while vbp is not up
+*
+* --- VCM = vdd/2: reference from two equal pfet diodes in series, each in its own well (source = body),
+*     so each takes vdd/2 whatever the corner; a shunt buffer whose output mirror (x20 of a small diode)
+*     gives ~1 mS, and a MOS decoupling capacitor sized for the real AC load (+-5 uA at 5 MHz: the
+*     near-cancelling dumps of unused OTA outputs) within +-5 mV. ---
+xdsw dv enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ divider off when en is low; wide: < 1 mV drop at 4 uA
+xd1 vr vr dv dv sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ upper diode: 0.1 uA at ss_cold (settles in ~50 ns; W=4 L=1 gave 1 nA, ~5 us), 4 uA at tt
+xd2 vss vss vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lower diode, identical to the upper one
+xct ctl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 2 x unit: 5 uA
+xcl cdl vcm ctl vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, feedback side (left); wide so the tail keeps >= 0.15 V at ss_cold
+xcr cdr vr ctl vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, reference side (right)
+xcpl cdl cdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5  $ left diode 2.5 uA (5 fingers of W=1: ratios exact)
+xcpm cdr cdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4  $ mirror of the left side, 0.8: 2.0 uA
+xcpr cdr cdr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ right diode: the remaining 0.5 uA, its low gain keeps this pole near 10 MHz
+xco vcm cdr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20  $ output x20 of the right diode: 10 uA
+xcs vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ output sink 4 x unit: 10 uA
+xcpu cdr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output device off when en is low
+xcpd vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vcm to vss when en is low: the restart begins from a known state
+xcdc vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58 m=6  $ MOS decoupling 6 x 1000 um2 ~ 8.5 pF each: dominant pole and the 5 MHz hold
+*
+* --- rdy, self-timed. Four checks, all high before rdy may rise:
+*     c    a replica tail unit (vbn, vbnc) mirrored against 90 % of a unit taken straight from the
+*          bench reference (always valid): the tail mirrors carry >= 90 %;
+*     okz/oyz vz within vzi +-~4 mV, okk/oyk vzk within vzi + 30 mV +-~4 mV, okc vcm > vr - ~4 mV:
+*          each buffer's output against its input through a copy of that buffer's input pair, one device 10 % wider (the
+*          margin); vcm rises from vss, so one side suffices there;
+*     then a timer (a unit current into xtc, ~0.1 us) covers the held nodes' last millivolts and ringing.
+*     A set-reset latch (reset by en low, at once) holds rdy; rdy disarms the checks (no current after). ---
+xar1 arm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ arm = NOR(enb, rdy): checks on only while en high and rdy low
+xar2 arm rdy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down
+xar3 an1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
+xar4 arm rdy an1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
+xab1 armb arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ armb inverter
+xab2 armb arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ armb inverter
+* arms: arm with a slow fall (~0.2 us, a unit current into 0.2 pF) for the comparator tails, so that
+* switching them off after rdy does not kick vzi, vz, vzk and vr (a fast switch-off put +18 mV on vzi)
+xas1 arms armb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast rise: the checks arm at once with en
+xas2 arms armb as1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow fall through the unit below
+xas3 as1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 2.5 uA: sets the fall time
+xasc arms vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9  $ ~0.2 pF
+* c: tail-mirror check
+xrr rr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit source
+xrrc ra vbnc rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit cascode
+xrsw rv armb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ check supply, off once rdy is set
+xra ra ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode
+xrb c ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output into c
+xrs c iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 0.8 x unit from the reference diode at V_DS ~ vdd/2 (DIBL adds a few %): trips at ~90 % of the cascoded unit
+xc1n cb c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
+xc1p cb c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+xc2n okt cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter: okt high when c is high
+xc2p okt cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+* okz: vz against vzi (copy of the az pair, feedback side 10 % wider: high once vz > vzi - ~4 mV)
+xqzt qzt vbn qzk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the az pair's
+xqzk qzk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
+xqza qza vz qzt vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ vz side, 10 % wider: the margin (weak inversion: ~4 mV)
+xqzb qzb vzi qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzi side, as xazb
+xqzl1 qzb qzb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vzi side
+xqzl2 qza qzb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output: qza falls once vz side conducts more
+xqzpu qza arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qza high (check failed) once disarmed (arms: slow, no kick into vzi)
+xqzi1 okz qza vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter: okz high when qza is low
+xqzi2 okz qza vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+* okk: vzk against vzi, copy of the ak pair (1 : 1.8), feedback side 10 % wider
+xqkt qkt vbn qkk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the ak pair's
+xqkk qkk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
+xqka qka vzk qkt vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ vzk side, 10 % wider than xaka (~4 mV)
+xqkb qkb vzi qkt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ vzi side, as xakb
+xqkl1 qkb qkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode
+xqkl2 qka qkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
+xqkpu qka arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qka high (check failed) once disarmed (arms: slow, no kick into vzi)
+xqki1 okk qka vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
+xqki2 okk qka vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+* okc: vcm against vr, copy of the vcm pair, feedback side 10 % wider
+xqct qct vbn qck vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the vcm pair's
+xqck qck arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
+xqca qca vcm qct vss sky130_fd_pr__nfet_01v8 w=8.8 l=1 ad=2.552 as=2.552 pd=18.18 ps=18.18  $ vcm side, 10 % wider than xcl
+xqcb qcb vr qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ vr side, as xcr
+xqcl1 qcb qcb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode
+xqcl2 qca qcb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
+xqcpu qca arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qca high (check failed) once disarmed (arms: slow, no kick into vzi)
+xqci1 okc qca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
+xqci2 okc qca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+* oyz: vz < vzi + ~4 mV (vzi side 10 % wider); oyk: vzk < vzi + 30 mV + ~4 mV. With okz, okk a window:
+* a ringing buffer output resets the timer.
+xqyt qyt vbn qyk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA
+xqyk qyk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
+xqya qya vz qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vz side, as xaza
+xqyb qyb vzi qyt vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ vzi side, 10 % wider: the margin
+xqyl1 qya qya vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vz side
+xqyl2 qyb qya vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output: qyb falls once the vzi side conducts more
+xqypu qyb arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qyb high (check failed) once disarmed (arms: slow, no kick into vzi)
+xqyi1 oyz qyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
+xqyi2 oyz qyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+xqxt qxt vbn qxk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA
+xqxk qxk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
+xqxa qxa vzk qxt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzk side, as xaka
+xqxb qxb vzi qxt vss sky130_fd_pr__nfet_01v8 w=7.92 l=1 ad=2.2968 as=2.2968 pd=16.42 ps=16.42  $ vzi side, 10 % wider than xakb
+xqxl1 qxa qxa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vzk side
+xqxl2 qxb qxa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
+xqxpu qxb arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qxb high once disarmed (arms)
+xqxi1 oyk qxb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
+xqxi2 oyk qxb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+* allb = NAND(okt, okz, oyz, okk, oyk, okc): low when every check passes
+xn60 allb okt n6a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
+xn61 n6a okz n6b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
+xn62 n6b oyz n6c vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
+xn63 n6c okk n6d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
+xn64 n6d oyk n6e vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
+xn65 n6e okc vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
+xn6p0 allb okt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
+xn6p1 allb okz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
+xn6p2 allb oyz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
+xn6p3 allb okk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
+xn6p4 allb oyk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
+xn6p5 allb okc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
+* timer: while allb is low a PMOS unit charges ct; allb high (a check lost) empties it at once
+xts ts vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit ~2.5 uA
+xtsw tc allb ts vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ charge switch, on while allb is low
+xtrs tc allb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ reset switch, on while allb is high
+xtc tc vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ timer cap ~0.25 pF: a unit current to the inverter threshold in ~0.1 us
+xt1n tcb tc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
+xt1p tcb tc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+xt2n set tcb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter: set high when the timer has run
+xt2p set tcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+* latch: rdy = NOR(enb, qb), qb = NOR(set, rdy); en low resets it at once
+xl1a qb set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR(set, rdy) pull-down
+xl1b qb rdy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down
+xl1c ql1 set vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
+xl1d qb rdy ql1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
+xo1p on1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR(enb, qb) pull-up, series
+xo2p rdy qb on1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
+xo1n rdy enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down: rdy low at once with en
+xo2n rdy qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down
+.ends bias

@@ -1,0 +1,104 @@
+* lahqo cdu: wide-swing cascoded current differencing unit, iz = ip - in.
+*
+* Ports: p, n  current inputs, held at vcm by a regulated common gate (low impedance)
+*        z     high-impedance output into the external grounded capacitor, near VZ;
+*              current flowing INTO p flows OUT of z, current flowing INTO n flows INTO z
+*        vcm vbn vbnc vbp vbpc  bias bus (cells/bias.sp states its law)
+*
+* Each input: a cascoded NMOS sink pulls I_S = 20 uA out of the input node; a common-gate NMOS
+* (m1) returns I_S - i_in from its drain y, and a local amplifier (half differential pair against
+* vcm) drives the gate of m1 so the input sits at vcm; |Zin| at 5 MHz is about 0.2 kOhm at tt and 0.8 kOhm at ss_cold, where the amplifier load (xlp) is near triode with its gate node at vdd - 0.08 V. The PMOS
+* source at y gives 2 I_S = 40 uA, so I_0 + i_in = 20 uA + i_in flows through the PMOS common gate
+* m3 (gate vbpc) out of y.
+*   p side: m3p drains straight into z (folded cascode, no mirror): z gets I_0 + ip.
+*   n side: m3n drains into a wide-swing cascoded NMOS diode, whose cascoded copy sinks
+*           I_0 + in from z.
+* So the current leaving z is ip - in, zero at DC. Signal up to +-15 uA on each input keeps
+* every branch above 5 uA. Supply current 2 x 40 + 2 x 5 = 90 uA.
+.subckt cdu p n z vcm vbn vbnc vbp vbpc vdd vss
+*
+* ---- p input ----
+* I_S = 20 uA: 8 separate unit sinks (W=2 L=2 at 2.5 uA; one W=16 device gives 22 uA, narrow-width effect)
+xsp1_1 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp1_2 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp1_3 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp1_4 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp1_5 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp1_6 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp1_7 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp1_8 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide-swing cascode of the sink at unit density (W=2 L=0.5 per 2.5 uA)
+xsp2 p vbnc sp vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* common gate: wide and short (weak inversion despite body effect) keeps its gate below vdd - 0.25 V at ss_cold
+xm1p yp gp p vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* amplifier device sensing p: 2.5 uA, gm ~70 uS, gain ~60 into the gate of m1
+xap gp p sap vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its reference twin at vcm (drain to vdd): p settles where both carry 2.5 uA
+xrp vdd vcm sap vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* amplifier tail 5 uA (2 units); ~0.2 V across it at ss_cold
+xtp_1 sap vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp_2 sap vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* amplifier load 2.5 uA (1 PMOS unit)
+xlp gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 I_S = 40 uA into y: 6 separate PMOS W=4 L=1 units at vbp (5.75 uA each, 2.38 x the W=4 L=2
+* unit within +-4 % over the four corners) and 2 W=4 L=2 units (2.4 uA) to trim the sum to 39 uA
+* (7 L=1 units gave 40.3 uA and put the CDTA 1 uA over its 260 uA); 8 drains load y with ~45 fF
+* where 16 L=2 units gave 90 fF
+xpp_1 yp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpp_2 yp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpp_3 yp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpp_4 yp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpp_5 yp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpp_6 yp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpp_7 yp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpp_8 yp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* folded common gate to z, I_0 = 20 uA: W=24 L=0.35 (half the gate area of W=32 L=0.5). Its |Vgs|
+* puts y at ~1.47 V ss_cold, ~1.38 V ss_hot, so z stays compliant to VZ + 0.15 V (gz <= 0.46 uS);
+* L=0.25 was faster but left y at 1.30 V at ss_hot (gz 1.04 uS), W=8..16 L=0.25 had too little gm ro
+xcp z vbpc yp vdd sky130_fd_pr__pfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+*
+* ---- n input ----
+* as xsp1
+xsn1_1 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1_2 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1_3 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1_4 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1_5 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1_6 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1_7 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1_8 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as xsp2
+xsn2 n vbnc sn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* as xm1p
+xm1n yn gn n vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* as xap
+xan gn n san vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* as xrp
+xrn vdd vcm san vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* as xtp
+xtn_1 san vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_2 san vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as xlp
+xln gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* as xpp
+xpn_1 yn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpn_2 yn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpn_3 yn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpn_4 yn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpn_5 yn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpn_6 yn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpn_7 yn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpn_8 yn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* as xcp, but into the NMOS diode
+xcn wn vbpc yn vdd sky130_fd_pr__pfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+*
+* ---- NMOS wide-swing mirror of the n branch into z ----
+* diode-side cascode at the unit cascode density (20 uA)
+xdc wn vbnc mn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* diode: W=8 L=0.25 (not 16/0.5) cuts the gate capacitance on wn by 4 (n->z pole)
+xdd mn wn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* output cascode: z output conductance
+xzc z vbnc mz vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* copy of xdd, same V_DS through the matched cascodes
+xzd mz wn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends cdu

@@ -1,0 +1,121 @@
+* lahqo ota: multi-output transconductor on an NMOS multi-tanh doublet.
+*
+* Ports: in, ref  inputs near VZ (in = the CDTA's z node, ref = vz)
+*        tail     common node of the pair: an EXTERNAL cascoded NMOS sink pulls I_T out of it
+*        xa xb    +1x outputs, xc -1x, xe +2x, xf -2x; "+" = current LEAVING the pin when
+*                 v(in) > v(ref); the outputs sit at VCM (low-impedance loads)
+*        vcm vbn vbnc vbp vbpc  bias bus; vbpc and vbnc gate the mirror cascodes
+*
+* "in" drives xm1a and xm2a, whose joined drain d1 is copied by PMOS to the "+" outputs; ref
+* drives xm1b and xm2b (drain d2), copied by PMOS to the "-" outputs. Each output also sinks an
+* NMOS copy of the other side, so x = w (I_d1 - I_d2) with no DC current.
+*
+* Why a doublet: Gm = 141 uS at I_T = 31 uA asks for Gm/I_T = 4.5 /V. A plain pair gets that only
+* in strong inversion, where Gm grows as sqrt(I_T) and the range rows fail. Two pairs with 7:1
+* device ratios and opposite offsets, each with half the tail, keep Gm nearly proportional to
+* I_T (exponent ~0.7 over 14.6..81 uA) at the same Gm/I_T, and their gm is flat over +-70 mV.
+* The single tail is split into the two half tails by two triode NMOS splitters, each made of two
+* halves with their gates on in and on ref, so that the split does not move with the pair's common
+* mode: with both gates on ref the z node's single-ended swing moved the split at f and gave HD2 of
+* -30.6 dBc at 66 mV peak; with the halves, -56 dBc (docs/failures.md).
+*
+* Speed (excess phase at 5 MHz): the mirrors are short-channel units (PMOS W=6 L=0.18, fT ~5 GHz
+* against ~1.6 GHz for W=12 L=0.35), so the diode nodes d1, d2 carry ~45 fF, not ~160 fF.
+* Offset: every mirror is a wide-swing cascoded one (cascodes at vbpc, vbnc, one cascode per
+* unit), so the diode and its copies see the same V_DS whatever the output level; the
+* short-channel units alone would copy 5 to 10 % off between the diode's V_DS and vcm.
+* Lead: cff feeds a small current proportional to d v(in)/dt into s2; pair 2 (ref side 7x)
+* passes 7/8 of it to d2 and 1/8 to d1, which leads every output by ~ k cff / C_z at the
+* oscillation (w0 = Gm/C_z), a fixed fraction of the mirror lag over codes; no node of the
+* mirrors is loaded by it.
+.subckt ota in ref tail xa xb xc xe xf vcm vbn vbnc vbp vbpc vdd vss
+*
+* ---- doublet ----
+* pair 1, in side: 7 x the ref side (offset n Ut ln 7 ~ 70 mV); W/L sets Gm = 141 uS at 31 uA
+xm1a d1 in s1 vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* pair 1, ref side
+xm1b d2 ref s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair 2, in side (mirror image of pair 1)
+xm2a d1 in s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair 2, ref side
+xm2b d2 ref s2 vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* tail splitter for pair 1: long and narrow enough to keep s1, s2 apart (W=8 makes Gm 15 % higher);
+* half on ref, half on in: its triode conductance then follows (in + ref)/2 - s1, not the common mode
+xs1a s1 ref tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1b s1 in tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail splitter for pair 2, matched to xs1
+xs2a s2 ref tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2b s2 in tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* feed-forward lead: 5 x 5 um MIM (~55 fF): 0.40 deg of lead at 5 MHz, halves the mirrors' 0.80 deg lag
+* (benches/cdta.sp at tt); top plate on s2, bottom plate on in (its substrate parasitic lands on the big z node)
+xcff s2 in sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+*
+* ---- PMOS mirrors: unit W=6 L=0.18 at I_T/2 (|Vgs| 0.90 V tt, 1.07 V ss_cold at 20 uA, so the
+* pair drains sit >= 0.6 V at ss_cold), each unit under its own cascode W=6 L=0.18 at vbpc
+* (holds the unit's V_SD near 0.45 V tt, 0.38 V ss_cold) ----
+* in-side diode (wide-swing: the bottom's gate is the cascode's drain d1)
+xpd1 cpd1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpd1k d1 vbpc cpd1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* +1x source of xa, cascoded copy of d1
+xpa cpa d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpak xa vbpc cpa vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* +1x source of xb
+xpb cpb d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpbk xb vbpc cpb vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* +2x source of xe: two separate units (one W=12 device copies off, narrow-width effect)
+xpe1 cpe1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpe1k xe vbpc cpe1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* second unit of xe
+xpe2 cpe2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpe2k xe vbpc cpe2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* feeds the in-side NMOS diode
+xpn1 cpn1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpn1k n1 vbpc cpn1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ref-side diode
+xpd2 cpd2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpd2k d2 vbpc cpd2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* -1x source of xc
+xpc cpc d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpck xc vbpc cpc vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* -2x source of xf: two units
+xpf1 cpf1 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpf1k xf vbpc cpf1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* second unit of xf
+xpf2 cpf2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpf2k xf vbpc cpf2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* feeds the ref-side NMOS diode
+xpn2 cpn2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpn2k n2 vbpc cpn2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* dummy: d2 carries six units like d1, so both sides have the same pole (drain at vdd, no current)
+xpx2 vdd d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+*
+* ---- NMOS mirrors: unit W=4 L=0.25 at I_T/2 (fT ~8 GHz), each under its own cascode W=8 L=0.25
+* at vbnc (wide so the unit keeps V_DS >= 0.1 V at ss_cold and at the 81 uA tail) ----
+* in-side NMOS diode (carries I_d1; wide-swing: the bottom's gate is the cascode's drain n1)
+xnd1 cnd1 n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd1k n1 vbnc cnd1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sinks I_d1 at xc
+xnc cnc n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnck xc vbnc cnc vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sinks 2 I_d1 at xf: two units
+xnf1 cnf1 n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnf1k xf vbnc cnf1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* second unit of xf
+xnf2 cnf2 n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnf2k xf vbnc cnf2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ref-side NMOS diode (carries I_d2)
+xnd2 cnd2 n2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd2k n2 vbnc cnd2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sinks I_d2 at xa
+xna cna n2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnak xa vbnc cna vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sinks I_d2 at xb
+xnb cnb n2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnbk xb vbnc cnb vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sinks 2 I_d2 at xe: two units
+xne1 cne1 n2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xne1k xe vbnc cne1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* second unit of xe
+xne2 cne2 n2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xne2k xe vbnc cne2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends ota

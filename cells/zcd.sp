@@ -1,0 +1,57 @@
+* zcd: current-input zero-crossing comparator of lahqo (CDTA1 spare x output -> osc clock).
+*
+* iin is held at vcm by a regulated class-A input: a PMOS bias Ib = 14.8 uA flows into iin
+* and the NMOS m1 takes Ib + iin; a five-transistor NMOS amplifier compares iin with vcm and
+* drives m1's gate g, Miller-compensated by cc from g to iin (two-stage loop, unity gain about
+* 50 MHz), so iin stays within a few mV of vcm (about 0.5 kOhm at 5 MHz) and the OTA output that
+* feeds it stays compliant. A half-size copy m1c of m1 sinks (Ib + iin)/2 from node x against a
+* half-size copy of Ib: x carries -iin/2 and swings rail to rail at each zero crossing. Switched
+* unit currents ih (source while x is high, sink while x is low) give a current hysteresis of
+* about +-0.7 uA at iin. out = en AND (iin > 0): high while current flows into iin.
+* en low: every bias branch is opened, g and x are pulled low, out is held low, no current.
+*
+.subckt zcd iin out en vcm vbn vbnc vbp vbpc vdd vss
+* --- enable
+xie1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ en inverter, logic size
+xie2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ en inverter, logic size
+* --- input bias Ib = 8 PMOS units: 14.8 uA at tt (a cascoded unit gives 1.85 uA, not 2.5: the
+*     unit source runs at V_SD 0.27 V under its cascode), above the 10 uA input peak
+xsb sb enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ enable switch, ~10 mV drop
+xpb1 pb vbp sb vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ Ib finger 1 of 2 (equal W: kit W-scaling is poor)
+xpb2 pb vbp sb vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ Ib finger 2 of 2
+xpbc1 iin vbpc pb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode finger 1, keeps Ib flat at iin
+xpbc2 iin vbpc pb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode finger 2
+* --- m1: sinks Ib + iin (4.8 to 24.8 uA); L=1 for output resistance and matching to m1c
+xm11 iin g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ m1 finger 1 of 2: gm ~ 0.35 mS at Ib in all
+xm12 iin g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ m1 finger 2 of 2
+* --- regulating amplifier: NMOS pair at vcm (PMOS pair has no room at 1.7 V), 2.5 uA tail
+xa1 da iin ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, gm ~ 70 uS
+xa2 g vcm ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xa1 (sets iin - vcm offset)
+xsl sl enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch of the mirror load
+xl1 da da sl vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load, wide for low Vsg at ss_cold
+xl2 g da sl vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load output
+xta ta vbn tb vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two NMOS units, 5 uA
+xts tb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch
+xgc g enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds m1 off when disabled
+xcc g iin sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Miller cap ~110 fF: unity gain ~50 MHz, pole split
+* --- comparator: half copies of Ib and m1 meet at x (net -iin/2)
+xsc sc enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch
+xpc pc vbp sc vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ Ib/2: one finger of xpb
+xpcc x vbpc pc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, narrow: little charge to move at x
+xm1c x g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of m1: sinks (Ib + iin)/2
+xxc x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds x low when disabled
+* --- hysteresis: +-ih at x is +-2 ih at iin
+xhp hp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ih ~0.3 uA source from vbp
+xhps x xb hp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while x high (iin < 0)
+xhn hn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ih ~0.3 uA sink from vbn
+xhns x xb hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while x low (iin > 0)
+* --- output: xb = not x; out = en and xb
+xi1n xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ first inverter, small gate load on x
+xi1p xb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first inverter
+xn1a ob xb n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(xb, en)
+xn1b n1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(xb, en)
+xn1c ob xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(xb, en)
+xn1d ob en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(xb, en)
+xo1n out ob vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output inverter, drives ~20 fF
+xo1p out ob vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ output inverter
+.ends zcd
