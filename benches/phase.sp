@@ -3,6 +3,8 @@
 * (tools/wave.py) prints phase_err_deg and amp_ua from the settled window.
 * The nominal 5 MHz code at tt, 70: the trim bench's search at tt chose it (signoff sim ... trim
 * --corner tt, first release: search_code = 70, 5.012 MHz).
+* Time step at most 8 ns (25 points a cycle): against 2 ns it moved the quadrature error by
+* 0.005 deg and the amplitude by 0.4 % at tt (both channels share the steps).
 .param vdd=1.8
 .param ten=1u toff=1 ton2=2
 .param code=70
@@ -10,7 +12,7 @@
 .include lib/harness.sp
 .include lib/code.sp
 .save i(vio1) i(vio2)
-.tran 1n 36u 0 4n
+.tran 1n 36u 0 8n
 .control
 set wr_singlescale
 set wr_vecnames

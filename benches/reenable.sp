@@ -1,6 +1,7 @@
 * lahqo re-enable bench (design review R5): enable at 1 us, disable at 37 us, enable again at
 * 40 us; the second start must match the first. The post (benches/reenable_post.py, on
 * tools/wave.py) prints t90 and overshoot of both starts and their differences.
+* Time step at most 8 ns: t90 and overshoot are envelope figures, and both starts share it.
 .param vdd=1.8
 .param ten=1u toff=37u ton2=40u
 .param code=70
@@ -9,7 +10,7 @@
 .include lib/harness.sp
 .include lib/code.sp
 .save i(vio1)
-.tran 1n 76u 0 4n
+.tran 1n 76u 0 8n
 .control
 set wr_singlescale
 set wr_vecnames

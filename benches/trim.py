@@ -35,7 +35,7 @@ RUN_END = 36e-6             # runs from enable: start, 5 us of settling and the 
 # Tail currents: drain currents of the top's tail switches, which carry the whole tails (R2, R3).
 TAILS = {f"it{n}_ua": f"@m.xdut.xt{n}.msky130_fd_pr__nfet_01v8[id]" for n in (1, 2, 3)}
 TMAX = "2n"                 # about 100 points a cycle at 5 MHz: the runs at the code (THD)
-TMAX_SEARCH = "4n"          # the search counts edges only; 4 ns moved f by 0.09 % against 2 ns
+TMAX_SEARCH = "8n"          # the search counts edges only; 8 ns moved f by 0.3 % against 2 ns at tt
 JOBS = int(os.environ.get("LAHQO_JOBS", "3"))   # the three neighbour runs, one ngspice thread each
 
 
@@ -52,10 +52,23 @@ def ngspice(deck_path):
     done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
+    # d_cosim cannot take Icarus back when ngspice rejects a time step: ngspice reports each case as
+    # "Error: time reversal (t1->t2) in Icarus Shim VPI!" and the logic sees that input t1 - t2 late
+    # (at most one rejected step, under TMAX_SEARCH). Moved by less than half the 25 ns clock period,
+    # an osc edge (half-periods of 55 ns and more) can neither merge with nor pass another; only an
+    # edge at a window's end can change windows: +-1 count, the count's own quantisation. Beyond
+    # that the run fails. The count and the largest are printed.
+    reversals = [float(a) - float(b) for a, b in re.findall(r"time reversal \((\S+)->(\S+)\) in Icarus Shim VPI", text)]
     bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|no such vector", line)]
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|no such vector", line)
+           and "in Icarus Shim VPI" not in line]
+    if reversals and max(reversals) > 0.5 / F_CLK:
+        bad.append(f"a cosim time reversal of {max(reversals) * 1e9:.3g} ns, over half the clock period")
     if done.returncode != 0 or bad:
         sys.exit(f"trim.py: ngspice failed on {deck_path.name} (exit {done.returncode}): {'; '.join(bad[:3])}")
+    if reversals:
+        print(f"cosim_reversals = {len(reversals)}")
+        print(f"cosim_reversal_max_ns = {max(reversals) * 1e9:.4g}")
     return text
 
 

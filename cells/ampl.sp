@@ -171,7 +171,7 @@ xs2 vi2 rdyb vcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * --- output: ita diode and copies
 xpita ita ita vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ I_T 14.6..81 uA diode, wide for low |Vgs|
 xsd sd enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable switch
-xpd dn ita sd vdd sky130_fd_pr__pfet_01v8 w=11.4 l=1 ad=3.306 as=3.306 pd=23.38 ps=23.38 $ 0.285 I_T into dn (output mirror loses 3.4 % at 0.35 V)
+xpd dn ita sd vdd sky130_fd_pr__pfet_01v8 w=11.52 l=1 ad=3.341 as=3.341 pd=23.62 ps=23.62 $ 0.288 I_T into dn (output mirror loses 3.4 % at 0.35 V; W 11.4 left the range top at +9.8 % at tt)
 xse se enb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ enable switch
 xpe e ita se vdd sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ steering tail reference, tail = 0.078 I_T (sized by simulation)
 xme e e vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail reference diode

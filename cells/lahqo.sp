@@ -46,13 +46,14 @@ xr1p relb dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3
 xr2n rel relb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xr2p rel relb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * Holds: transmission gates, both halves needed since the nodes sit near 1.1 V, where neither
-* device alone is strongly on. W = 4 + 16 um gives about 1 kOhm at tt, so the 4 uA that CDU3
-* draws at the kick moves a held node by about 4 mV (W = 2 + 4 um gave 15 to 20 mV,
-* benches/bias.sp); at ss_cold both halves are near threshold and the hold is weak (open for the
-* corners release). Minimum L keeps the channel charge (about 3 fC) small against the kick
-* (30 mV x 4.6 pF = 138 fC).
-xh1n node1 relb vzk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xh1p node1 rel vzk vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xh2n node2 relb vz vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xh2p node2 rel vz vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* device alone is strongly on. W = 2 + 4 um: a few kOhm at tt, which also isolates the vz and vzk
+* followers from the 4.6 pF loop capacitors (with W = 4 + 16 um the vzk follower oscillated in
+* some mismatch samples and rdy never rose: docs/failures.md). The holds carry only offsets while
+* the tails are open, and about 4 uA (15 to 20 mV) in the 0.5 us between rdy and rel. At ss_cold
+* both halves are near threshold and the hold is weak (open for the corners release). Minimum L
+* keeps the channel charge (under 1 fC) negligible against the kick (30 mV x 4.6 pF = 138 fC).
+xh1n node1 relb vzk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh1p node1 rel vzk vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh2n node2 relb vz vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh2p node2 rel vz vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends lahqo

@@ -153,3 +153,11 @@ def test_mean_over_window(tmp_path):
     code, got, err = run(path, "--a", "i(vio1)", "--mean", "idd_ma=i(vdd)*-1e3")
     assert code == 0, err
     assert got["idd_ma"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_dead_record_with_noise_fails(tmp_path):
+    """A stopped oscillator leaves picoamperes of numerical noise: no oscillation, not a cycle count."""
+    rng = np.random.default_rng(3)
+    t = timebase()
+    code, got, err = run(write(tmp_path / "dead.txt", t, {"i(vio1)": 1e-11 * rng.standard_normal(len(t))}), "--a", "i(vio1)")
+    assert code != 0 and not got and "no oscillation" in err

@@ -39,6 +39,7 @@ BAND = 0.01           # +-1 %
 MIN_CYCLES = 10       # whole cycles in the measured window
 HARMONICS = range(2, 10)
 POINTS_PER_CYCLE = 256
+MIN_SWING = 0.1e-6    # amperes: a record that swings less in its second half does not oscillate
 FIELD = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)[eE][-+]?\d+|[-+]?(nan|inf)", re.I)  # wrdata writes every value with an exponent
 
 
@@ -96,12 +97,12 @@ def rising_crossings(time, signal, level):
 
 
 def cycles(time, signal):
-    """(start, stop, peak) of each whole cycle, rising crossing to rising crossing of the mid-level."""
+    """(start, stop, peak, samples) of each whole cycle, rising crossing to rising crossing of the mid-level."""
     tail = signal[time >= time[0] + 0.5 * (time[-1] - time[0])]
     middle = 0.5 * (tail.max() + tail.min())
     swing = tail.max() - tail.min()
-    if swing <= 1e-12 or swing < 1e-3 * max(abs(tail.max()), abs(tail.min())):
-        raise MeasureError("no oscillation: the second half of the record is flat")
+    if swing < MIN_SWING or swing < 1e-3 * max(abs(tail.max()), abs(tail.min())):
+        raise MeasureError(f"no oscillation: the second half of the record swings {swing:.3g} A peak to peak")
     edges = rising_crossings(time, signal, middle)
     # A crossing caused by noise near the mid-level would split a cycle: keep edges at least a
     # quarter of the median period apart.
@@ -115,10 +116,8 @@ def cycles(time, signal):
     found = []
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = (time >= start) & (time <= stop)
-        if inside.sum() < 4:
-            raise MeasureError(f"too few samples in the cycle at {start:.6g} s (limit the time step)")
-        part = signal[inside]
-        found.append((start, stop, 0.5 * (part.max() - part.min())))
+        part = signal[inside] if inside.any() else np.interp([start, stop], time, signal)
+        found.append((start, stop, 0.5 * (part.max() - part.min()), int(inside.sum())))
     if len(found) < 2:
         raise MeasureError(f"too few cycles: {len(found)} whole cycles in the record")
     return found
@@ -126,8 +125,8 @@ def cycles(time, signal):
 
 def settled_from(periods):
     """Index of the first cycle of the settled run, which lasts to the end of the record."""
-    peaks = np.array([peak for _, _, peak in periods])
-    stops = np.array([stop for _, stop, _ in periods])
+    peaks = np.array([period[2] for period in periods])
+    stops = np.array([period[1] for period in periods])
     for first in range(len(periods)):
         tail = peaks[first:]
         median = np.median(tail)
@@ -135,7 +134,7 @@ def settled_from(periods):
             continue
         if np.all(np.abs(tail / median - 1) <= BAND):
             # A slow drift can stay inside the band: its fitted change over the run must stay inside too.
-            starts = np.array([start for start, _, _ in periods[first:]])
+            starts = np.array([period[0] for period in periods[first:]])
             if len(tail) >= 3:
                 slope = np.polyfit(starts - starts[0], tail / median, 1)[0]
                 if abs(slope) * (stops[-1] - starts[0]) > BAND:
@@ -181,6 +180,9 @@ def measure(time, a, b=None, start_time=None, level=18e-6, means=(), stop_time=N
         raise MeasureError(f"not settled long enough: the peaks hold +-1 % for {held * 1e6:.3g} us from "
                            f"{settle * 1e6:.4g} us, which leaves {len(window)} whole cycles after {SETTLE_S * 1e6:g} us "
                            f"(at least {MIN_CYCLES} needed)")
+    sparse = [period for period in window if period[3] < 16]
+    if sparse:
+        raise MeasureError(f"too few samples in the cycle at {sparse[0][0]:.6g} s: {sparse[0][3]} (limit the time step)")
     begin, end, count = window[0][0], window[-1][1], len(window)
     harmonics = spectrum(time, [a] + ([b] if b is not None else []), begin, end, count)
     fundamental = abs(harmonics[0][1])
@@ -209,7 +211,7 @@ def measure(time, a, b=None, start_time=None, level=18e-6, means=(), stop_time=N
             else:
                 when = time[0]
             out["t90_us"] = (when - start_time) * 1e6
-            later = [peak for start, _, peak in periods if start >= when - (periods[0][1] - periods[0][0])]
+            later = [period[2] for period in periods if period[0] >= when - (periods[0][1] - periods[0][0])]
             settled = fundamental
             out["overshoot_pct"] = (max(later) - settled) / settled * 100 if later else 0.0
         else:

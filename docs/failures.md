@@ -120,3 +120,8 @@ block. Figures name the bench that showed them.
   turn-on transients, released together with the nodes, kicked the loop far beyond the 30 mV kick.
   Fix: the nodes and the amplitude loop are released about 0.5 us after the tails close (rel), and
   the soft-start ramp is slower (4.4 pF, was 2.9 pF).
+- **rdy never rose in some mismatch samples** (phase bench, first sign-off run: 3 of the first 5
+  samples dead). In sample 3 the vzk follower oscillated (vzk swinging 1.0 to 1.29 V with a period of
+  microseconds), so its window check never passed. Cause: the hold gates had been widened to
+  W = 4 + 16 um for a stiffer hold, which took away the few kOhm that isolate the followers from the
+  4.6 pF loop capacitors. Fix: back to W = 2 + 4 um; sample 3 then reaches rdy at 3.0 us.
