@@ -8,7 +8,7 @@ vs vdd 0 {vdd}
 iiref 0 iref dc 10u
 * en: low until 0.5 us, high until 8 us, low again
 ven en 0 pwl(0 0 0.5u 0 0.51u {vdd} 8u {vdd} 8.01u 0)
-xb iref en rdy vcm vz vzk vbn vbnc vbp vbpc iamp idac vdd 0 bias
+xb iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac vdd 0 bias
 * bus loads of the IP: gate area summed from cells/cdu.sp, ota.sp (cdta x3), dac.sp, ampl.sp, zcd.sp
 * at 8.5 fF/um2: vbn 257 um2, vbnc 342, vbp 1076, vbpc 154, vz 48 (OTA ref gates), vcm 40
 cbn vbn 0 2.19p
@@ -24,8 +24,8 @@ xin rdyb rdy 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 xip rdyb rdy vdd4 vdd4 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xh1n node1 rdyb vzk 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh1p node1 rdy vzk vdd4 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xh2n node2 rdyb vz 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xh2p node2 rdy vz vdd4 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh2n node2 rdyb vzh 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh2p node2 rdy vzh vdd4 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cn1 node1 0 4.6p
 cn2 node2 0 4.6p
 bn2 node2 0 i = 4u*(v(en)/{vdd})*(1 - v(rdy)/{vdd})

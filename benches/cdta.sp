@@ -19,7 +19,7 @@ vsd1 vdd1 0 {vdd}
 vrefb vrefb 0 {vdd}
 irefb vrefb irefb 10u
 venb enb 0 {vdd}
-xb irefb enb rdyb vcm vz vzk vbn vbnc vbp vbpc iampb idacb vdd 0 bias
+xb irefb enb rdyb vcm vz vzh vzk vbn vbnc vbp vbpc iampb idacb vdd 0 bias
 viampb iampb 0 {vdd-1.1}
 vidacb idacb 0 {vdd-1.1}
 
@@ -33,7 +33,7 @@ xk4 tail vbnc mt vss sky130_fd_pr__nfet_01v8 w={0.8*it/1u} l=0.5
 
 * ---- xc1: p input, supply current, offsets, gz ----
 ip1 0 p1 dc 0 ac 1
-vz1 z1 vz 0
+vz1 z1 vz pwl(0 0 10u 0 10.5u -0.15 13u 0.15)
 vxa1 xa1 vcm 0
 vxb1 xb1 vcm 0
 vxc1 xc1 vcm 0
@@ -66,9 +66,10 @@ xc5 p5 n5 z5 xa5 vcm vcm vcm vcm t5 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
 xs3 t3 vbnc vdd 0 tsink it=31u
 xs4 t4 vbnc vdd 0 tsink it=14.6u
 xs5 t5 vbnc vdd 0 tsink it=81u
-* ---- knee of the tail sinks: sweep their drain ----
-vk31 k31 0 0.6
-vk81 k81 0 0.6
+* ---- knee of the tail sinks: their drain ramps down from 0.6 V (a slow ramp in a transient: a DC
+*      sweep re-solved the whole bench, bias latch included, at every point and took most of the run) ----
+vk31 k31 0 pwl(0 0.6 1u 0.6 4u 0.05)
+vk81 k81 0 pwl(0 0.6 1u 0.6 4u 0.05)
 xs6 k31 vbnc vdd 0 tsink it=31u
 xs7 k81 vbnc vdd 0 tsink it=81u
 
@@ -140,22 +141,23 @@ let t = $phi_p_deg + $phi_ota_deg
 set unshared_phase_deg = $&t
 let t = 2*$phi_ota_deg + $phi_n_deg + $phi_p_deg
 set loop_phase_deg = $&t
-* --- knee (1 % current drop from its value at 0.6 V) of the 31 uA and 81 uA sinks ---
+* --- knee (1 % current drop from its value at 0.6 V) of the 31 uA and 81 uA sinks, and the z-node
+*     output conductance (largest slope over vz +- 0.15 V), from ramps in one transient ---
 * (a failed meas would keep an old value: knee31 and knee81 are set to -1 first)
 let knee31 = -1
-dc vk31 0.05 0.6 0.01
-let r31 = i(vk31)/i(vk31)[length(i(vk31))-1]
-meas dc knee31 when r31=0.99 cross=1
-set knee31_v = $&knee31
 let knee81 = -1
-dc vk81 0.05 0.6 0.01
-let r81 = i(vk81)/i(vk81)[length(i(vk81))-1]
-meas dc knee81 when r81=0.99 cross=1
+tran 5n 13u
+meas tran i31 find i(vk31) at=0.9u
+meas tran i81 find i(vk81) at=0.9u
+let r31 = i(vk31)/i31
+let r81 = i(vk81)/i81
+meas tran knee31 find v(k31) when r31=0.99 cross=1
+set knee31_v = $&knee31
+meas tran knee81 find v(k81) when r81=0.99 cross=1
 set knee81_v = $&knee81
-* --- z-node output conductance: largest slope over vz +- 0.15 V ---
-dc vz1 -0.15 0.15 0.01
-let gzv = 1e6*abs(deriv(i(vz1)))
-meas dc gz max gzv
+* slope of the z current against v(z1): the capacitive part is constant on the ramp and drops out
+let gzv = 1e6*abs(deriv(i(vz1))/deriv(v(z1)))
+meas tran gz max gzv from=10.7u to=12.9u
 set gz_us = $&gz
 * --- beta: output current change over the pair's differential drain current change, +-5 mV ---
 dc vsig3 -0.005 0.005 0.005
@@ -172,7 +174,6 @@ set beta_e = $&t
 let t = -(i(vxf3)[2] - i(vxf3)[0])/(2*dd)
 set beta_f = $&t
 * a DC sweep leaves its source at the last value: put the swept sources back
-alter vz1 dc = 0
 alter vsig3 dc = 0
 * --- large-signal Gm: 1 MHz sine on z (on vz), amplitude iterated to a 10 uA peak fundamental at xa ---
 set a3 = 0.07

@@ -8,7 +8,7 @@ vs vdd 0 {vdd}
 vsb vddb 0 {vdd}
 iiref 0 iref dc 10u
 ven en 0 {vdd}
-xb iref en rdy vcm vz vzk vbn vbnc vbp vbpc iamp idac vddb 0 bias
+xb iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac vddb 0 bias
 viamp iamp 0 {vdd-1.1}
 * code bits (d0 = LSB); the transient steps 128 -> 64 at 1 us
 vd0 d0 0 dc 0

@@ -11,7 +11,7 @@ vddb vddb 0 {vdd}
 vrefb vrefb 0 {vdd}
 irefb vrefb irefb 10u
 venb enb 0 {vdd}
-xb irefb enb rdyb vcm vz vzk vbn vbnc vbp vbpc iampb idacb vddb 0 bias
+xb irefb enb rdyb vcm vz vzh vzk vbn vbnc vbp vbpc iampb idacb vddb 0 bias
 viampb iampb 0 {vdd-1.1}
 vidacb idacb 0 {vdd-1.1}
 * en high from 0.1 us to 16 us, then low (off current)

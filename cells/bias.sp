@@ -13,7 +13,7 @@
 *   vzk   vz + 30 mV, buffered: the node-1 hold level (the start kick)
 * Devices: nfet_01v8, pfet_01v8, cap_mim_m3_1 only.
 * Areas and perimeters in um (the models set scale=1u): ad=as=0.29*W, pd=ps=2*(W+0.29).
-.subckt bias iref en rdy vcm vz vzk vbn vbnc vbp vbpc iamp idac vdd vss
+.subckt bias iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac vdd vss
 *
 * --- enable: enb for the pull-downs, en for the pull-ups ---
 xie1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter, minimum
@@ -116,18 +116,31 @@ xrzs3 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 xrzs4 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
 *
 * --- az buffer: two-stage Miller follower (NMOS pair, PMOS mirror, PMOS common source, unit sinks);
-*     vz = vzi. Until rdy it holds node 2 (4.6 pF through the hold gate) and sources the ~4 uA that
-*     CDU3 draws from it (gm2 x the 30 mV kick); after rdy its load is OTA gates only. ---
+*     vzh = vzi, the loop closed at vzh. Until rdy vzh holds node 2 (4.6 pF through the hold gate)
+*     and sources the ~4 uA that CDU3 draws from it (gm2 x the 30 mV kick). vz, the OTA reference
+*     and z level, hangs off vzh through xazr with the 41 pF decoupling: it carries no DC current
+*     (OTA gates only), so vz = vzh = vzi once settled. ---
 xazg azta bstb azt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid): the output is not pulled toward a false vzi
 xazt azt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 2 x unit 5 uA (V_DS >= 0.3 V at ss_cold)
-xaza azda vz azta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pair, feedback side: weak inversion, high gm (fast loop: the load step at release)
+xaza azda vzh azta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pair, feedback side: weak inversion, high gm (fast loop: the load step at release)
 xazb azdb vzi azta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pair, input side
 xazla azda azda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode 2.5 uA
 xazlb azdb azda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
-xazo vz azdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ output 3 x the mirror device: 7 uA at its density (no systematic offset)
-xazsg vz bstb azs0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink switch, as xazg
+xazo vzh azdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ output 3 x the mirror device: 7 uA at its density (no systematic offset)
+xazsg vzh bstb azs0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink switch, as xazg
 xazs azs0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3  $ 3 x unit sink ~7 uA: gm of the output stage for the release step; the DC load only sources
-xazcc azdb vz sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ Miller cap: unity gain ~10 MHz; the hold gate's few kOhm isolate node 2's 4.6 pF
+xazcc azdb vzh sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ Miller cap: unity gain ~10 MHz; the hold gate's few kOhm isolate node 2's 4.6 pF
+* isolation of the decoupling from the buffer (docs/failures.md): with the 41 pF straight on the
+* buffer's output, its inductive output (about 110 uH at tt) and the 41 pF rang at 1.8 MHz with a
+* high Q (vz +-25 mV at tt, +-50 mV slewing at ff_cold, still ringing after rdy), the rdy window
+* checks kept resetting the timer (en to rdy 2.0 us at tt, 3.4 us at ff_cold) and the simulator
+* took 2 ps steps on the chattering checks. In series, a pfet in triode, gate at vss, in its own
+* well tied to vz (no body effect). Measured in start-up runs (vzh - vz over 41 pF x dvz/dt):
+* about 1.2 kOhm at tt and 4 to 8 kOhm at the cold corners as vz settles (cold raises |V_T|).
+* Above sqrt(L/C) = 1.6 kOhm the series L-R-C is over-damped; near 1 kOhm at tt it still damps
+* within a cycle. Half the width made the cold corners' vz settle too slowly for the rdy budget.
+* At 5 MHz vz still sees the 41 pF (0.78 kOhm).
+xazr vz vss vzh vz sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ damping resistor, triode, W/L=80: ~1.2 kOhm at tt, 4 to 8 kOhm cold
 * vz decoupling: sixteen nfet gate capacitors W=30 L=10 (about 2.6 pF each, 41 pF in all; short
 * fingers keep the channel's RC corner near 300 MHz). The follower's output is inductive (about
 * 110 uH at tt): 10 pF resonated with it at 4.7 MHz and put 5.3 mV at f on vz (a 4.6 deg

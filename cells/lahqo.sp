@@ -17,7 +17,7 @@
 .include ampl.sp
 .include zcd.sp
 .subckt lahqo vdd vss iref en d0 d1 d2 d3 d4 d5 d6 d7 io1 io2 io3 io4 osc vcm
-xbias iref en rdy vcm vz vzk vbn vbnc vbp vbpc iamp idac vdd vss bias
+xbias iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac vdd vss bias
 xdac d0 d1 d2 d3 d4 d5 d6 d7 it2 it3 ita idac vbn vbnc vbp vbpc vdd vss dac
 xampl pk_p pk_n ita it1 iamp en rel vcm vbn vbnc vbp vbpc vdd vss ampl
 xzcd zin osc en vcm vbn vbnc vbp vbpc vdd vss zcd
@@ -54,6 +54,6 @@ xr2p rel relb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3
 * keeps the channel charge (under 1 fC) negligible against the kick (30 mV x 4.6 pF = 138 fC).
 xh1n node1 relb vzk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh1p node1 rel vzk vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xh2n node2 relb vz vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xh2p node2 rel vz vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh2n node2 relb vzh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh2p node2 rel vzh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends lahqo

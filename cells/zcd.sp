@@ -40,18 +40,27 @@ xpc pc vbp sc vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=3
 xpcc x vbpc pc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, narrow: little charge to move at x
 xm1c x g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of m1: sinks (Ib + iin)/2
 xxc x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds x low when disabled
-* --- hysteresis: +-ih at x is +-2 ih at iin
+* --- hysteresis: +-ih at x is +-2 ih at iin. Each unit source is steered, never switched off:
+*     the side not feeding x dumps into a rail, so hp and hn stay at a fixed voltage (a switched-off
+*     source let its node float and kicked x with its charge when switched on)
 xhp hp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ih ~0.3 uA source from vbp
-xhps x xb hp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while x high (iin < 0)
+xhps x xb hp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ into x while x high (iin < 0)
+xhpd vss xbb hp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ to vss while x low
 xhn hn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ih ~0.3 uA sink from vbn
-xhns x xb hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while x low (iin > 0)
-* --- output: xb = not x; out = en and xb
-xi1n xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ first inverter, small gate load on x
-xi1p xb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first inverter
-xn1a ob xb n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(xb, en)
-xn1b n1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(xb, en)
-xn1c ob xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(xb, en)
-xn1d ob en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(xb, en)
-xo1n out ob vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output inverter, drives ~20 fF
-xo1p out ob vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ output inverter
+xhns x xb hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ from x while x low (iin > 0)
+xhnd vdd xbb hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ from vdd while x high
+* --- output: xb = not x; out = en and xb. Logic devices at L = 0.18, not the kit's minimum: at
+*     ff_cold the L = 0.15 gates here took the simulator 16 Newton iterations a time point (21000
+*     for 4 us of the comparator alone against 3300 at L = 0.18; docs/failures.md); the longer
+*     channel costs a few ps of gate delay against a 20 ns budget
+xi1n xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ first inverter, small gate load on x
+xi1p xb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first inverter
+xi2n xbb xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ xbb = not xb: the dump switches' gates
+xi2p xbb xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inverter
+xn1a ob xb n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(xb, en)
+xn1b n1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(xb, en)
+xn1c ob xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(xb, en)
+xn1d ob en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(xb, en)
+xo1n out ob vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output inverter, drives ~20 fF
+xo1p out ob vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ output inverter
 .ends zcd

@@ -115,13 +115,74 @@ block. Figures name the bench that showed them.
   made it worse: the vz follower's output is inductive (about 110 uH) and resonated at 4.7 MHz,
   putting 5.3 mV at f on vz and a 4.6 deg quadrature error. Fix: 41 pF of nfet gate capacitance,
   which puts the resonance near 2.3 MHz (THD -47 dBc, quadrature error 1.3 deg at tt). Cost: enable
-  to rdy grew from 1.35 to about 2 us (open: the t_rdy row).
+  to rdy grew from 1.35 to about 2 us (fixed below: the ringing of vz).
 - **The start reached about 17 uA on io1 at the release and then overshot by 12 %**: the OTAs'
   turn-on transients, released together with the nodes, kicked the loop far beyond the 30 mV kick.
   Fix: the nodes and the amplitude loop are released about 0.5 us after the tails close (rel), and
   the soft-start ramp is slower (4.4 pF, was 2.9 pF).
+- **vz rang after the 41 pF decoupling, and the rdy checks chattered** (whole oscillator; seen
+  in the second sign-off run's slow ff_cold simulations and in a start-up run at each corner): the
+  follower's inductive output and the 41 pF rang at about 1.8 MHz with a high Q, +-25 mV on vz at
+  tt and +-50 mV at ff_cold (there slewing: the output stage sinks only 7 uA), still ringing after
+  rdy. The vz window checks kept resetting the rdy timer (enable to rdy 2.0 us at tt, 3.4 us at
+  ff_cold) and the simulator took 2 ps steps on the chattering check logic. Fix: the follower's
+  loop is closed at its own output vzh (which also holds node 2 until rdy), and vz with its 41 pF
+  hangs off vzh through a triode pfet (W = 40 um, L = 0.5 um, in its own well at vz) of about
+  1.2 kOhm at tt. At half that width the cold corners' resistance (8 to 19 kOhm there, 2 kOhm at
+  tt) made vz settle too slowly (enable to rdy 2.5 us at ss_cold). At full width, in a 6 us start-up run at code 70 (a deck of the phase bench's kind, all nodes saved):
+  enable to rdy 1.03 us at tt, 1.74 us at ss_cold, 1.25 us at ss_hot, 1.17 us at ff_cold (was
+  2.0 us at tt); vz no longer rings. ss_cold still misses the 1.5 us budget (open).
 - **rdy never rose in some mismatch samples** (phase bench, first sign-off run: 3 of the first 5
   samples dead). In sample 3 the vzk follower oscillated (vzk swinging 1.0 to 1.29 V with a period of
   microseconds), so its window check never passed. Cause: the hold gates had been widened to
   W = 4 + 16 um for a stiffer hold, which took away the few kOhm that isolate the followers from the
   4.6 pF loop capacitors. Fix: back to W = 2 + 4 um; sample 3 then reaches rdy at 3.0 us.
+
+## mismatch (phase bench, 40 samples at tt) - open
+
+Seen in the first sign-off run and in single samples run again with the hold gates back at
+W = 2 + 4 um (seeds 2, 4, 10 and 23 of the phase bench's deck). Not fixed in this release; the
+mismatch row stays on the pending list.
+
+- **rdy never rose (seed 10)** although vz and vzk had settled (1.149 V and 1.179 V); vcm sat at
+  0.880 V, 18 mV under its nominal. The rdy window checks are about +-4 mV wide, which a few mV of
+  follower and check-pair offset can exceed; the vcm check is the likely one (inferred from the
+  node voltages; the check outputs were not probed). Fix to make: windows several times the offset
+  spread, or a timer in their place.
+- **The vzk follower oscillated slowly (seed 23)**, vzk swinging between 1.11 and 1.24 V for
+  about 30 us, so rdy came only at 35 us. Cause not yet found (the same follower is stable in the
+  nominal run).
+- **The oscillation died with the amplitude loop at its limit** (the second sign-off run: 31 of
+  40 samples gave no oscillation; its sample 4 run again with all nodes saved): rdy rose at 1.8 us
+  and the release started the oscillation, but it decayed within 4 us while the ampl integrator
+  ran to its top rail (vint 1.75 V: the steering pair takes all of its tail, delta = -20 %, the
+  least gm1). The integrator nodes settled 41 mV (node 1) and 51 mV (node 2) below vz, and vcm
+  22 mV below its nominal; in the nominal run both nodes sit within 2 mV of vz. Cause, inferred
+  from those node voltages and the detector's law (the detector's currents were not probed): a DC
+  offset of node 2 puts gm3 x 51 mV, about 7 uA, of DC into both of CDTA3's detector outputs; the
+  full-wave rectifier reads |a sin + 7 uA|, whose mean exceeds the 6.37 uA target even with no
+  oscillation, so the loop lowers gm1 until the oscillation dies and the dead state holds. The
+  node offsets are the loop's DC solution: v1 = (DC error current into node 2) / gm2, v2 from
+  node 1's balance; 51 mV at gm = 145 uS is about 7 uA of error current from CDU z and OTA output
+  copy mismatch, more than the first cut's device sizes were chosen for. Fix to make (mismatch
+  release): a detector that rejects DC (a charge-balance servo that subtracts the input's mean
+  current before the rectifier) or a DC servo on the integrator nodes, and the offset budget of
+  the CDU and OTA output copies.
+- **The loop fell into a 60 uA relaxation cycle (seeds 4 and 23)** after rdy: the amplitude first
+  fell to about 3 uA and then grew past the amplitude loop's control into the cycle at about
+  2.2 MHz that the CDTA designer found without amplitude control (a CDU input absorbs only
+  +-20 uA while an OTA output can give I_T). Cause of the lost control not yet found.
+
+## simulation time (whole oscillator at ff_cold)
+
+- **Every ff_cold run of the whole oscillator took about 6 times as long as at tt** (the second
+  sign-off run: 16 us of the trim bench's deck in 248 s against 37 s; the trim search at ff_cold
+  made the sign-off run 75 minutes long). Counted with ngspice's rusage: 13 Newton iterations a
+  time point against 5. Two causes, found by saving all nodes and ranking them by slew at the
+  shortest steps: (1) the ringing vz (fixed above, in the bias cell); (2) the comparator: with its
+  logic at L = 0.15 um, the comparator alone with ideal bias and a 10 uA sine input took 21000
+  iterations for 4 us at ff_cold against 3200 at tt; the same gates at L = 0.18 um took 3300.
+  Mixing the two lengths within the output gates hung ngspice in some trials. Fix: every logic
+  device of the comparator at L = 0.18 um, and its hysteresis sources steered between x and a
+  rail instead of switched off (no floating node). A 6 us start-up run at ff_cold now takes 25 s
+  (was 105 s); method=gear, xmu=0.4, abstol=1e-10 and gmin=1e-10 had each changed nothing.
