@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Generator of the README's plots (docs/plots/*.png) from a trim bench run at tt.
 
-    python3 tools/plots.py [RUN_FOLDER]
+    python3 tools/plots.py [RUN_FOLDER [RUN_NAME]]
 
 RUN_FOLDER is the trim bench's folder of a run at tt (default: the one that `make sim` leaves,
-build/signoff/lahqo.sim.trim/spec/trim/tt). It reads the record of the run from enable at the
+build/signoff/lahqo.sim.trim/spec/trim/tt); RUN_NAME names that run in the titles (default: the
+command of `make sim`). It reads the record of the run from enable at the
 chosen code (codeN.txt, N from command.log) and writes:
   docs/plots/start_tt.png     io1 and io2 from enable, with the 18 uA t90 level
   docs/plots/spectrum_tt.png  io1's harmonics over the settled window (tools/wave.py's window)
@@ -31,7 +32,8 @@ def main():
     log = (folder / "command.log").read_text()
     code = int(re.search(r"(?m)^code = (\d+)", log)[1])
     time, (io1, io2) = wave.read(folder / f"code{code}.txt", ["i(vio1)", "i(vio2)"])
-    title = f"trim bench at tt, code {code} (signoff sim signoff/lahqo.toml trim --corner tt)"
+    run = sys.argv[2] if len(sys.argv) > 2 else "signoff sim signoff/lahqo.toml trim --corner tt"
+    title = f"trim bench at tt, code {code} ({run})"
     out = ROOT / "docs/plots"
     out.mkdir(parents=True, exist_ok=True)
 
