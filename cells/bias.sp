@@ -142,11 +142,11 @@ xazcc azdb vzh sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ Miller cap: unity gain ~1
 * At 5 MHz vz still sees the 41 pF (0.78 kOhm).
 xazr vz vss vzh vz sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ damping resistor, triode, W/L=80: ~1.2 kOhm at tt, 4 to 8 kOhm cold
 * vz decoupling: sixteen nfet gate capacitors W=30 L=10 (about 2.6 pF each, 41 pF in all; short
-* fingers keep the channel's RC corner near 300 MHz). The follower's output is inductive (about
-* 110 uH at tt): 10 pF resonated with it at 4.7 MHz and put 5.3 mV at f on vz (a 4.6 deg
-* quadrature error); 41 pF puts the resonance near 2.3 MHz, below every 5 MHz code. The OTA references' gate capacitance couples
-* the pair sources' swing into vz: without it vz carried 1.8 mV at 2f, which entered every OTA as
-* HD2 of -28 dBc on io1 (docs/failures.md).
+* fingers keep the channel's RC corner near 300 MHz). The OTA references' gate capacitance couples
+* the pair sources' swing into vz: without decoupling vz carried 1.8 mV at 2f, which entered every
+* OTA as HD2 of -28 dBc on io1 (docs/failures.md). Straight on the follower's output, 10 pF
+* resonated with it at 4.7 MHz (5.3 mV at f on vz, a 4.6 deg quadrature error) and 41 pF at about
+* 1.8 MHz with a high Q; xazr above now damps it.
 xazd1 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xazd2 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xazd3 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
