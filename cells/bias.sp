@@ -100,7 +100,7 @@ xidc idac vbnc id1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 * --- VZ replica: nfet W=4 L=1 at 10 uA, its source s held near 0.37 V at tt by a flipped voltage
 *     follower: s = vq - Vgs(xlev), vq from a diode like the vbnc one but longer (L=2.5: s 75 mV
 *     higher than with the vbnc diode itself, since the OTA tail sat at 0.23 V, below the DAC sink's
-*     knee, and its HD2 followed: docs/failures.md), on a private small node, so vzi is valid as soon
+*     knee, and its HD2 followed: doc/failures.md), on a private small node, so vzi is valid as soon
 *     as vbp is, without waiting for the 2.9 pF vbnc bus. It does not track over temperature well
 *     (open for the corners release, see the figures in the header). ---
 xq vq vq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ vbnc-like diode at 2.5 uA, L=2.5 (not 2): lifts s by 75 mV
@@ -130,7 +130,7 @@ xazo vzh azdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xazsg vzh bstb azs0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink switch, as xazg
 xazs azs0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3  $ 3 x unit sink ~7 uA: gm of the output stage for the release step; the DC load only sources
 xazcc azdb vzh sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ Miller cap: unity gain ~10 MHz; the hold gate's few kOhm isolate node 2's 4.6 pF
-* isolation of the decoupling from the buffer (docs/failures.md): with the 41 pF straight on the
+* isolation of the decoupling from the buffer (doc/failures.md): with the 41 pF straight on the
 * buffer's output, its inductive output (about 110 uH at tt) and the 41 pF rang at 1.8 MHz with a
 * high Q (vz +-25 mV at tt, +-50 mV slewing at ff_cold, still ringing after rdy), the rdy window
 * checks kept resetting the timer (en to rdy 2.0 us at tt, 3.4 us at ff_cold) and the simulator
@@ -144,7 +144,7 @@ xazr vz vss vzh vz sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 p
 * vz decoupling: sixteen nfet gate capacitors W=30 L=10 (about 2.6 pF each, 41 pF in all; short
 * fingers keep the channel's RC corner near 300 MHz). The OTA references' gate capacitance couples
 * the pair sources' swing into vz: without decoupling vz carried 1.8 mV at 2f, which entered every
-* OTA as HD2 of -28 dBc on io1 (docs/failures.md). Straight on the follower's output, 10 pF
+* OTA as HD2 of -28 dBc on io1 (doc/failures.md). Straight on the follower's output, 10 pF
 * resonated with it at 4.7 MHz (5.3 mV at f on vz, a 4.6 deg quadrature error) and 41 pF at about
 * 1.8 MHz with a high Q; xazr above now damps it.
 xazd1 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58

@@ -7,10 +7,10 @@
 * the OTAs' turn-on transients have been absorbed by the holds, rel releases both nodes and the
 * amplitude loop's integrator and soft start together. Released with the tails, the turn-on
 * transients kicked the loop to about 17 uA on io1 at once, which then decayed and regrew into a
-* 12 % overshoot (docs/failures.md). With the tails open while held, no OTA drives
+* 12 % overshoot (doc/failures.md). With the tails open while held, no OTA drives
 * a CDU input, so the holds carry only offsets: with the tails on, node 2's hold and the OTA
 * reference vz formed a positive loop (vz up, OTA2 into p3, CDU3 into node 2, vz up) that latched
-* vz at 1.67 V during start-up (docs/failures.md).
+* vz at 1.67 V during start-up (doc/failures.md).
 .include core.sp
 .include bias.sp
 .include dac.sp
@@ -29,7 +29,7 @@ xip rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.
 * (81 uA, V_GS about 1.4 V at ss_cold), against the tail's 50 mV headroom margin (R1). Their gate
 * rdyt rises slowly (a weak W = 0.42 L = 20 um pull-up on about 0.1 pF: some 100 ns), so the tails
 * ramp in: closed at once, the open copies' collapsed outputs pulled the tail nodes down and the
-* OTAs put a 79 uA spike on io1 at the release (docs/failures.md). rdyt falls at once with rdy.
+* OTAs put a 79 uA spike on io1 at the release (doc/failures.md). rdyt falls at once with rdy.
 xtu rdyt rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd rdyt rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xt1 tail1 rdyt it1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -48,7 +48,7 @@ xr2p rel relb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3
 * Holds: transmission gates, both halves needed since the nodes sit near 1.1 V, where neither
 * device alone is strongly on. W = 2 + 4 um: a few kOhm at tt, which also isolates the vz and vzk
 * followers from the 4.6 pF loop capacitors (with W = 4 + 16 um the vzk follower oscillated in
-* some mismatch samples and rdy never rose: docs/failures.md). The holds carry only offsets while
+* some mismatch samples and rdy never rose: doc/failures.md). The holds carry only offsets while
 * the tails are open, and about 4 uA (15 to 20 mV) in the 0.5 us between rdy and rel. At ss_cold
 * both halves are near threshold and the hold is weak (open for the corners release). Minimum L
 * keeps the channel charge (under 1 fC) negligible against the kick (30 mV x 4.6 pF = 138 fC).

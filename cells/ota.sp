@@ -17,7 +17,7 @@
 * The single tail is split into the two half tails by two triode NMOS splitters, each made of two
 * halves with their gates on in and on ref, so that the split does not move with the pair's common
 * mode: with both gates on ref the z node's single-ended swing moved the split at f and gave HD2 of
-* -30.6 dBc at 66 mV peak; with the halves, -56 dBc (docs/failures.md).
+* -30.6 dBc at 66 mV peak; with the halves, -56 dBc (doc/failures.md).
 *
 * Speed (excess phase at 5 MHz): the mirrors are short-channel units (PMOS W=6 L=0.18, fT ~5 GHz
 * against ~1.6 GHz for W=12 L=0.35), so the diode nodes d1, d2 carry ~45 fF, not ~160 fF.

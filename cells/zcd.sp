@@ -51,7 +51,7 @@ xhns x xb hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xhnd vdd xbb hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ from vdd while x high
 * --- output: xb = not x; out = en and xb. Logic devices at L = 0.18, not the kit's minimum: at
 *     ff_cold the L = 0.15 gates here took the simulator 16 Newton iterations a time point (21000
-*     for 4 us of the comparator alone against 3300 at L = 0.18; docs/failures.md); the delay
+*     for 4 us of the comparator alone against 3300 at L = 0.18; doc/failures.md); the delay
 *     stays 12.9 to 14.7 ns over the corners against the 20 ns budget (zcd bench, sign-off run of
 *     commit 7d9fdbc)
 xi1n xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ first inverter, small gate load on x

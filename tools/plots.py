@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generator of the README's plots (docs/plots/*.png) from a trim bench run at tt.
+"""Generator of the README's plots (doc/plots/*.png) from a trim bench run at tt.
 
     python3 tools/plots.py [RUN_FOLDER [RUN_NAME]]
 
@@ -7,8 +7,8 @@ RUN_FOLDER is the trim bench's folder of a run at tt (default: the one that `mak
 build/signoff/lahqo.sim.trim/spec/trim/tt); RUN_NAME names that run in the titles (default: the
 command of `make sim`). It reads the record of the run from enable at the
 chosen code (codeN.txt, N from command.log) and writes:
-  docs/plots/start_tt.png     io1 and io2 from enable, with the 18 uA t90 level
-  docs/plots/spectrum_tt.png  io1's harmonics over the settled window (tools/wave.py's window)
+  doc/plots/start_tt.png     io1 and io2 from enable, with the 18 uA t90 level
+  doc/plots/spectrum_tt.png  io1's harmonics over the settled window (tools/wave.py's window)
 Each plot's title names the run. The PNGs are committed with this generator.
 """
 
@@ -34,7 +34,7 @@ def main():
     time, (io1, io2) = wave.read(folder / f"code{code}.txt", ["i(vio1)", "i(vio2)"])
     run = sys.argv[2] if len(sys.argv) > 2 else "signoff sim signoff/lahqo.toml trim --corner tt"
     title = f"trim bench at tt, code {code} ({run})"
-    out = ROOT / "docs/plots"
+    out = ROOT / "doc/plots"
     out.mkdir(parents=True, exist_ok=True)
 
     figure, axis = plt.subplots(figsize=(8, 3.2), dpi=90)

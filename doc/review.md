@@ -25,4 +25,4 @@ README (commit 7d9fdbc).
 
 The case held for the plan: its rows judged frequency, distortion, phase, start and current, and
 none the amplitude that the excitation driver receives. It also held for this design's first
-cut of the rectifier, which settled 43 % high (docs/failures.md, ampl).
+cut of the rectifier, which settled 43 % high (doc/failures.md, ampl).
