@@ -11,12 +11,14 @@
 .include ../cells/lahqo.sp
 .include lib/harness.sp
 .include lib/code.sp
-.save i(vio1) i(vio2)
+.save i(vio1) i(vio2) i(vio3) i(vio4) v(xdut.node1) v(xdut.node2) v(xdut.vz)
 .tran 1n 36u 0 8n
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata phase.txt i(vio1) i(vio2)
+let v1dc = v(xdut.node1) - v(xdut.vz)
+let v2dc = v(xdut.node2) - v(xdut.vz)
+wrdata phase.txt i(vio1) i(vio2) i(vio3) i(vio4) v1dc v2dc
 .endc
 .end

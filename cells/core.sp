@@ -12,13 +12,13 @@
 * Detector: CDTA3 xb (+1x) and xc (-1x) to pk_p, pk_n. Comparator: CDTA1 xb (+1x) to zin.
 * Spare outputs go to vcm in pairs whose currents cancel: CDTA1 xe with xf, and CDTA1 xc
 * (-gm1 v1) with CDTA2 xb (+gm2 v1), so the vcm buffer carries only (gm2 - gm1) v1.
-* CDTA1's n and CDTA3's n carry no signal; their CDUs hold them at vcm (left open here).
+* CDTA1's n and CDTA3's n carry no signal: the node DC servos inject through them (sv1, sv3).
 .include cdta.sp
 .include caps.sp
-.subckt core node1 node2 tail1 tail2 tail3 io1 io2 io3 io4 zin pk_p pk_n vz vcm vbn vbnc vbp vbpc vdd vss
+.subckt core node1 node2 tail1 tail2 tail3 io1 io2 io3 io4 zin pk_p pk_n sv1 sv3 vz vcm vbn vbnc vbp vbpc vdd vss
 *     p   n     z     xa xb  xc  xe  xf  tail
-x1   p1  n1nc  node1 p2 zin vcm vcm vcm tail1 vz vcm vbn vbnc vbp vbpc vdd vss cdta
+x1   p1  sv1   node1 p2 zin vcm vcm vcm tail1 vz vcm vbn vbnc vbp vbpc vdd vss cdta
 x2   p2  n2    node1 n2 vcm p3  io2 io4 tail2 vz vcm vbn vbnc vbp vbpc vdd vss cdta
-x3   p3  n3nc  node2 p1 pk_p pk_n io3 io1 tail3 vz vcm vbn vbnc vbp vbpc vdd vss cdta
+x3   p3  sv3   node2 p1 pk_p pk_n io3 io1 tail3 vz vcm vbn vbnc vbp vbpc vdd vss cdta
 xc   node1 node2 vss caps
 .ends core

@@ -16,12 +16,13 @@
 .include dac.sp
 .include ampl.sp
 .include zcd.sp
+.include servo.sp
 .subckt lahqo vdd vss iref en d0 d1 d2 d3 d4 d5 d6 d7 io1 io2 io3 io4 osc vcm
 xbias iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac vdd vss bias
 xdac d0 d1 d2 d3 d4 d5 d6 d7 it2 it3 ita idac vbn vbnc vbp vbpc vdd vss dac
 xampl pk_p pk_n ita it1 iamp en rel vcm vbn vbnc vbp vbpc vdd vss ampl
 xzcd zin osc en vcm vbn vbnc vbp vbpc vdd vss zcd
-xcore node1 node2 tail1 tail2 tail3 io1 io2 io3 io4 zin pk_p pk_n vz vcm vbn vbnc vbp vbpc vdd vss core
+xcore node1 node2 tail1 tail2 tail3 io1 io2 io3 io4 zin pk_p pk_n sv1 sv3 vz vcm vbn vbnc vbp vbpc vdd vss core
 * rdyb for the holds: a small inverter (it drives two 4 um gates).
 xin rdyb rdy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xip rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -56,4 +57,10 @@ xh1n node1 relb vzk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xh1p node1 rel vzk vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xh2n node2 relb vzh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh2p node2 rel vzh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Node DC servos. Node 2's (sensing v2, into node 1 through CDU1's n) runs near w0/200 and costs
+* no quadrature; its +-12.5 uA covers the largest node-1 error of the offset bench's 40 samples
+* (11.4 uA). Node 1's (sensing v1, into node 2 through CDU3's n) runs near w0/600, where its
+* quadrature cost is about 0.1 deg, with +-7.5 uA against 5.9 uA at most.
+xsva node2 vz sv1 rel relb vz vbn vdd vss servo ltail=12 wcap=32 ntail=5
+xsvb vz node1 sv3 rel relb vz vbn vdd vss servo ltail=20 wcap=58 ntail=3
 .ends lahqo

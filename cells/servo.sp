@@ -1,0 +1,32 @@
+* --------------------------------------------------------------------------------------------
+* servo.sp: slow DC servo of a loop node
+* --------------------------------------------------------------------------------------------
+* The integrator charges vs while sp sits above sn; vs steers the actuator pair, which pulls
+* current out of out as vs rises (out is a CDU input held at vcm). The pair's reference gate is
+* vz, not vcm, so the actuator tail keeps its headroom at 1.7 V. Until rel the integrator is
+* preset to vz, where the actuator is balanced. Speed K = gm_int gm_act / cs sets the servo's
+* corner, ws = K / Gm of the OTA that closes the node's loop.
+.subckt servo sp sn out rel relb vz vbn vdd vss ltail=12 wcap=32 ntail=4
+
+* ---- integrator ----
+* pair in weak inversion, W L large for a small offset (sigma about 1.3 mV)
+xa1 da sp ta vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2 vs sn ta vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror load
+xla da da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb vs da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail of tens of nA from the vbn unit law (W=2 L=2 at 2.5 uA): it sets gm_int, so the corner
+xta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ltail} ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcs vs vss sky130_fd_pr__cap_mim_m3_1 w={wcap} l={wcap}
+* preset to the balance point until release
+xps vs relb vz vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ---- actuator, +-2.5 uA a unit of tail ----
+* W/L = 1/2 keeps gm_act near 38 uS at 5 uA a side
+xb1 db vz tb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2 out vs tb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlc db db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xld out db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail: ntail vbn units of 2.5 uA set the range; their mismatch does not matter, so one device
+xtb tb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m={ntail} ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends servo
