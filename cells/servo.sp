@@ -18,8 +18,10 @@ xlb vs da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * tail of tens of nA from the vbn unit law (W=2 L=2 at 2.5 uA): it sets gm_int, so the corner
 xta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ltail} ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs vs vss sky130_fd_pr__cap_mim_m3_1 w={wcap} l={wcap}
-* preset to the balance point until release
+* preset to the balance point until release: a transmission gate, since vz is too high for an
+* nfet alone (with one, vs ran off during the hold and kicked io1 to -25 uA at the release)
 xps vs relb vz vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpsp vs rel vz vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- actuator, +-2.5 uA a unit of tail ----
 * W/L = 1/2 keeps gm_act near 38 uS at 5 uA a side
