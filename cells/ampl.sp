@@ -193,8 +193,8 @@ xeo e enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * swing; vint falls again once the swing is gone and the loop takes over from delta = -20 %.
 xkc1 kb vint vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ trips near vcm + Vt(body) ~ 1.4 V, weak inversion
 xkc2 kb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load ~0.1 uA, into vcm when tripped
-xkc3 kill kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
-xkc4 kill kb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inverter
+xkc3 kill kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter, weak pull-down: kb falls only to vcm, so it switches near 1.2 V
+xkc4 kill kb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter, strong pull-up
 xkc5 dn kill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts the dn diode: itail1 = 0
 .ends ampl
 
