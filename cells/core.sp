@@ -21,4 +21,11 @@ x1   p1  sv1   node1 p2 zin vcm vcm vcm tail1 vz vcm vbn vbnc vbp vbpc vdd vss c
 x2   p2  n2    node1 n2 vcm p3  io2 io4 tail2 vz vcm vbn vbnc vbp vbpc vdd vss cdta
 x3   p3  sv3   node2 p1 pk_p pk_n io3 io1 tail3 vz vcm vbn vbnc vbp vbpc vdd vss cdta
 xc   node1 node2 vss caps
+* wire loads of the core's own level (the capacitor array to the three CDTAs), 0.1 fF/um
+cw_n1 node1 vss 10f  $ 100 um
+cw_n2 node2 vss 10f  $ 100 um
+cw_p1 p1    vss 8f   $ 80 um, CDTA3 xa to CDTA1 p
+cw_p2 p2    vss 8f   $ 80 um
+cw_p3 p3    vss 8f   $ 80 um
+cw_n2i n2   vss 8f   $ 80 um
 .ends core

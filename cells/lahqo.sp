@@ -63,4 +63,41 @@ xh2p node2 rel vzh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * quadrature cost is about 0.1 deg, with +-7.5 uA against 5.9 uA at most.
 xsva node2 vz sv1 rel relb vz vbn vdd vss servo ltail=12 wcap=32 ntail=5
 xsvb vz node1 sv3 rel relb vz vbn vdd vss servo ltail=20 wcap=58 ntail=3
+* Wire loads between the blocks, until the top is drawn: route length estimates at 0.1 fF/um
+* (met1 0.14 um wide: 25.8 aF/um2 and 40.6 aF/um of fringe to substrate, Magic's sky130A rules,
+* plus a margin for neighbours), on a floorplan of about 300 x 250 um with the bias cell on one side.
+*  net                  length  load
+cw_vbn   vbn   vss 60f  $ 600 um, bus to every block
+cw_vbnc  vbnc  vss 60f  $ 600 um
+cw_vbp   vbp   vss 60f  $ 600 um
+cw_vbpc  vbpc  vss 60f  $ 600 um
+cw_vcm   vcm   vss 60f  $ 600 um
+cw_vz    vz    vss 30f  $ 300 um, OTA references, servos, holds
+cw_vzh   vzh   vss 15f  $ 150 um
+cw_vzk   vzk   vss 15f  $ 150 um
+cw_iamp  iamp  vss 20f  $ 200 um
+cw_idac  idac  vss 20f  $ 200 um
+cw_rdy   rdy   vss 20f  $ 200 um
+cw_rdyb  rdyb  vss 20f  $ 200 um
+cw_rdyt  rdyt  vss 20f  $ 200 um
+cw_rel   rel   vss 20f  $ 200 um
+cw_relb  relb  vss 20f  $ 200 um
+cw_it1   it1   vss 15f  $ 150 um, tail sinks to the switches
+cw_it2   it2   vss 15f  $ 150 um
+cw_it3   it3   vss 15f  $ 150 um
+cw_ita   ita   vss 15f  $ 150 um
+cw_t1    tail1 vss 10f  $ 100 um, switches to the core
+cw_t2    tail2 vss 10f  $ 100 um
+cw_t3    tail3 vss 10f  $ 100 um
+cw_pkp   pk_p  vss 20f  $ 200 um, core to the detector
+cw_pkn   pk_n  vss 20f  $ 200 um
+cw_zin   zin   vss 15f  $ 150 um, core to the comparator
+cw_sv1   sv1   vss 10f  $ 100 um, servos to the core
+cw_sv3   sv3   vss 10f  $ 100 um
+cw_io1   io1   vss 20f  $ 200 um, core to the pins
+cw_io2   io2   vss 20f  $ 200 um
+cw_io3   io3   vss 20f  $ 200 um
+cw_io4   io4   vss 20f  $ 200 um
+cw_osc   osc   vss 20f  $ 200 um
+cw_en    en    vss 20f  $ 200 um
 .ends lahqo
