@@ -7,7 +7,7 @@ CONFIG  := signoff/lahqo.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all sim bench test pytest rtl-test signoff plots clean
+.PHONY: all sim bench test pytest rtl-test signoff plots layout clean
 
 all: test
 
@@ -31,8 +31,19 @@ $(BUILD)/rtl/trim_search_tb.vvp: rtl/trim_search.sv tb/trim_search_tb.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ rtl/trim_search.sv tb/trim_search_tb.sv
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	for config in signoff/*.toml; do signoff run $$config || exit 1; done
+
+# Drawn cells: each script writes build/layout/CELL.gds (never committed)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) $< > $(BUILD)/layout/$*.log 2>&1
+	test -s $@
 
 plots:
 	$(PYTHON) tools/plots.py
