@@ -1,20 +1,17 @@
-// lahqo trim search: binary search of the 8-bit tail code for 5 MHz, as in the architecture's
-// section 3 (Blocks and ports, logic). From code 128 it sets each bit from the MSB, waits SETTLE
-// clocks for the oscillator to follow, counts osc rising edges over WINDOW clocks, and clears the
-// bit when the count exceeds TARGET (frequency rises with the code). A window with no osc edge,
-// or one with more than MAXCOUNT edges (a chattering comparator, far above the tuning range),
-// ends the search with fail set. A start pulse at any time restarts the search from code 128.
+// ----------------------------------------------------------------------------
+// trim_search.sv  binary search of the tail code for 5 MHz
+// ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 module trim_search #(
-    parameter int WINDOW   = 800,   // bench clocks per count: 20 us at 40 MHz, 100 counts at 5 MHz
-    parameter int SETTLE   = 80,    // clocks after a code change: 2 us for the tails and the loop
-    parameter int TARGET   = 100,   // 5 MHz x WINDOW / f_clk
-    parameter int MAXCOUNT = 300    // 15 MHz: above any code's frequency at any corner
+    parameter int WINDOW   = 400,   // 10 us at 40 MHz
+    parameter int SETTLE   = 80,    // 2 us for the tails and the loop
+    parameter int TARGET   = 100,   // osc edges in WINDOW at 5 MHz
+    parameter int MAXCOUNT = 300    // 15 MHz, above every code at every corner
 ) (
-    input  logic       clk,      // bench clock, 40 MHz
-    input  logic       rst_n,    // asynchronous reset, active low
-    input  logic       start,    // a high level (re)starts the search on the next clock
-    input  logic       osc,      // comparator output, asynchronous to clk
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       osc,
     output logic [7:0] code,
     output logic       busy,
     output logic       done,
@@ -26,7 +23,7 @@ module trim_search #(
     typedef enum logic [1:0] {IDLE, SETTLING, COUNTING} state_t;
     state_t state;
 
-    // Two-flop synchroniser and rising-edge detector for the asynchronous osc.
+    // osc synchroniser and edge detector
     logic osc_meta, osc_sync, osc_last;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -39,11 +36,13 @@ module trim_search #(
             osc_last <= osc_sync;
         end
     end
-    wire osc_rise = osc_sync & ~osc_last;
+    // Both edges are counted, which halves the window for the same quantisation. A duty
+    // cycle of 45 to 55 % moves the count by at most 0.1.
+    wire osc_edge = osc_sync ^ osc_last;
 
-    logic [CW-1:0] timer;     // clocks left in the settle or count phase
-    logic [NW-1:0] count;     // osc edges in this window, saturating at MAXCOUNT + 1
-    logic [2:0]    bit_i;     // the bit under test
+    logic [CW-1:0] timer;
+    logic [NW-1:0] count;     // saturates at MAXCOUNT + 1
+    logic [2:0]    bit_i;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -77,17 +76,17 @@ module trim_search #(
                     end
                 end
                 COUNTING: begin
-                    if (osc_rise && count <= NW'(MAXCOUNT))
+                    if (osc_edge && count <= NW'(MAXCOUNT))
                         count <= count + 1'b1;
                     if (timer == '0) begin
                         // The edge seen in this last clock is counted in the decision as well.
-                        if (count + NW'(osc_rise) == '0 || count + NW'(osc_rise) > NW'(MAXCOUNT)) begin
+                        if (count + NW'(osc_edge) == '0 || count + NW'(osc_edge) > NW'(MAXCOUNT)) begin
                             state <= IDLE;
                             busy  <= 1'b0;
                             done  <= 1'b1;
                             fail  <= 1'b1;
                         end else begin
-                            if (count + NW'(osc_rise) > NW'(TARGET))
+                            if (count + NW'(osc_edge) > NW'(TARGET))
                                 code[bit_i] <= 1'b0;
                             if (bit_i == 3'd0) begin
                                 state <= IDLE;
