@@ -1,41 +1,76 @@
-# lahqo: simulations, tests and sign-off. Run from the project's root.
-# `make sim`   runs the oscillator at tt (the trim bench: start-up, trim search, runs at the code)
-# `make test`  runs the pytest tests, the trim search's own bench and the whole sign-off
+# ----------------------------------------------------------------------------
+# Makefile  lahqo simulations, tests and sign-off
+# ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
 CONFIG  := signoff/lahqo.toml
 CORNER  ?= tt
 BUILD   := build
+JOBS    ?= 2
+SAMPLES ?= 8
 
-.PHONY: all sim bench test pytest rtl-test signoff plots clean
+.PHONY: all sim trim trim-mismatch bench test pytest rtl-test signoff plots clean
 
 all: test
 
+# ---- Simulations ----
+
+# Oscillator from enable at the nominal code 70 (the phase bench without mismatch), and its plot
 sim:
-	signoff sim $(CONFIG) trim --corner tt
+	signoff sim $(CONFIG) phase --corner tt --samples 0 -j 1 --out $(BUILD)/sim
+	$(PYTHON) tools/plots.py $(BUILD)/sim/spec/phase/tt/phase.txt --out $(BUILD)/sim \
+	    --run "make sim: phase bench at tt, code 70"
+
+# Power-up with the trim search, at one corner
+trim:
+	LAHQO_JOBS=3 signoff sim $(CONFIG) trim --corner $(CORNER) -j 3 --out $(BUILD)/trim
+
+# Trim over the first SAMPLES fixed-seed mismatch samples at tt. The configuration adds one
+# sampled row on the trimmed frequency and lives in build/, because CI signs off every
+# configuration in signoff/.
+trim-mismatch:
+	mkdir -p $(BUILD)/trim-mismatch
+	printf '%s\n' 'include = "$(CONFIG)"' '' '[[spec]]' 'name = "f_trim_mismatch"' \
+	    'figure = "trim.f_mhz"' 'min = 4.925' 'max = 5.075' 'unit = "MHz"' 'samples = $(SAMPLES)' \
+	    'about = "Frequency after trim over mismatch samples at tt"' > $(BUILD)/trim-mismatch.toml
+	-LAHQO_JOBS=1 signoff sim $(BUILD)/trim-mismatch.toml trim --corner tt --samples $(SAMPLES) \
+	    -j $(JOBS) --out $(BUILD)/trim-mismatch/run
+	@{ echo "| sample | search code | code | f (MHz) | io1 (uA) | trim time (us) | result |"; \
+	   echo "|---|---|---|---|---|---|---|"; \
+	   for run in $$(ls -dv $(BUILD)/trim-mismatch/run/spec/trim/tt_sample_*); do \
+	       log=$$run/command.log; \
+	       get() { sed -n "s/^$$1 = //p" $$log 2>/dev/null | tail -n 1; }; \
+	       f=$$(get f_mhz); \
+	       if [ -z "$$f" ]; then \
+	           result="failed: $$(grep -h 'trim.py:' $$log 2>/dev/null | tail -n 1 | cut -c1-120)"; \
+	       elif awk "BEGIN { exit !($$f >= 4.925 && $$f <= 5.075) }"; then result=met; \
+	       else result=miss; fi; \
+	       echo "| $${run##*_} | $$(get search_code) | $$(get code) | $$f | $$(get amp_ua) | $$(get t_trim_us) | $$result |"; \
+	   done; } > $(BUILD)/trim-mismatch/summary.md
+	cat $(BUILD)/trim-mismatch/summary.md
 
 # One bench at one corner while designing: make bench BENCH=cdta CORNER=ss_cold
 bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS) --out $(BUILD)/$(BENCH)
+
+# ---- Tests and sign-off ----
 
 test: pytest rtl-test signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-rtl-test: $(BUILD)/rtl/trim_search_tb.vvp
-	cd $(BUILD)/rtl && vvp -n trim_search_tb.vvp | tee trim_search_tb.log
-	grep -q '^failures = 0$$' $(BUILD)/rtl/trim_search_tb.log
-
-$(BUILD)/rtl/trim_search_tb.vvp: rtl/trim_search.sv tb/trim_search_tb.sv
+rtl-test:
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -Wall -o $@ rtl/trim_search.sv tb/trim_search_tb.sv
+	SIGNOFF_DIR=$(BUILD)/rtl $(PYTHON) benches/logic.py | tee $(BUILD)/rtl/logic.log
+	grep -q '^failures = 0$$' $(BUILD)/rtl/logic.log
+	grep -q '^reset_unknown = 0$$' $(BUILD)/rtl/logic.log
 
 signoff:
 	signoff run $(CONFIG)
 
 plots:
-	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plots.py $(BUILD)/trim/spec/trim/tt
 
 clean:
 	rm -rf $(BUILD) spec

@@ -1,17 +1,9 @@
 #!/usr/bin/env python3
-"""Generator of the README's plots (doc/plots/*.png) from a trim bench run at tt.
+# ----------------------------------------------------------------------------
+# plots.py  start-up and spectrum plots of a run from enable
+# ----------------------------------------------------------------------------
 
-    python3 tools/plots.py [RUN_FOLDER [RUN_NAME]]
-
-RUN_FOLDER is the trim bench's folder of a run at tt (default: the one that `make sim` leaves,
-build/signoff/lahqo.sim.trim/spec/trim/tt); RUN_NAME names that run in the titles (default: the
-command of `make sim`). It reads the record of the run from enable at the
-chosen code (codeN.txt, N from command.log) and writes:
-  doc/plots/start_tt.png     io1 and io2 from enable, with the 18 uA t90 level
-  doc/plots/spectrum_tt.png  io1's harmonics over the settled window (tools/wave.py's window)
-Each plot's title names the run. The PNGs are committed with this generator.
-"""
-
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -27,14 +19,33 @@ sys.path.insert(0, str(ROOT / "tools"))
 import wave  # noqa: E402
 
 
+def record_of(path):
+    """The wrdata record and a label: a trim bench folder gives its chosen code's run."""
+    path = Path(path)
+    if path.is_dir():
+        log = (path / "command.log").read_text()
+        found = re.search(r"(?m)^code = (\d+)", log)
+        if not found:
+            raise SystemExit(f"plots.py: {path}/command.log names no chosen code")
+        return path / f"code{found[1]}.txt", f"trim bench at tt, code {found[1]}"
+    return path, "from enable at tt"
+
+
 def main():
-    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/lahqo.sim.trim/spec/trim/tt"
-    log = (folder / "command.log").read_text()
-    code = int(re.search(r"(?m)^code = (\d+)", log)[1])
-    time, (io1, io2) = wave.read(folder / f"code{code}.txt", ["i(vio1)", "i(vio2)"])
-    run = sys.argv[2] if len(sys.argv) > 2 else "signoff sim signoff/lahqo.toml trim --corner tt"
-    title = f"trim bench at tt, code {code} ({run})"
-    out = ROOT / "doc/plots"
+    parser = argparse.ArgumentParser(description="start-up and spectrum plots of a run from enable")
+    parser.add_argument("record", nargs="?", default=ROOT / "build/trim/spec/trim/tt",
+                        help="a wrdata record with i(vio1) and i(vio2), or a trim bench folder")
+    parser.add_argument("--out", default=ROOT / "doc/plots", help="folder of the PNG files")
+    parser.add_argument("--run", default="make trim", help="the run, named in the titles")
+    args = parser.parse_args()
+
+    record, what = record_of(args.record)
+    try:
+        time, (io1, io2) = wave.read(record, ["i(vio1)", "i(vio2)"])
+    except wave.MeasureError as error:
+        raise SystemExit(f"plots.py: {error}")
+    title = f"{what} ({args.run})"
+    out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
     figure, axis = plt.subplots(figsize=(8, 3.2), dpi=90)
@@ -49,7 +60,10 @@ def main():
     figure.tight_layout()
     figure.savefig(out / "start_tt.png")
 
-    figures = wave.measure(time, io1, start_time=1e-6)
+    try:
+        figures = wave.measure(time, io1, start_time=1e-6)
+    except wave.MeasureError as error:
+        raise SystemExit(f"plots.py: {error}")
     periods = wave.cycles(time[time >= 1e-6], io1[time >= 1e-6])
     settle = figures["settle_us"] * 1e-6
     window = [period for period in periods if period[0] >= settle + wave.SETTLE_S]

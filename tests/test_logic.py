@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# test_logic.py  tests of the logic bench's summary parsing
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/logic"
+
+spec = importlib.util.spec_from_file_location("logic", ROOT / "benches/logic.py")
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
+
+
+# ---- Summary lines of recorded bench output ----
+
+def test_passing_benches():
+    assert logic.summary((CASES / "trim_search_tb.log").read_text(), "failures") == 0
+    reset = (CASES / "trim_search_reset_tb.log").read_text()
+    assert logic.summary(reset, "failures") == 0
+    assert logic.summary(reset, "reset_unknown") == 0
+
+
+def test_rising_edges_only_fails_nine_checks():
+    assert logic.summary((CASES / "trim_search_tb_rising_only.log").read_text(), "failures") == 9
+
+
+def test_busy_left_out_of_reset():
+    text = (CASES / "trim_search_reset_tb_busy_unset.log").read_text()
+    assert logic.summary(text, "reset_unknown") == 1
+    assert logic.summary(text, "failures") == 79
+
+
+def test_names_are_not_confused():
+    text = "reset_unknown = 4\nfailures = 2\n"
+    assert logic.summary(text, "failures") == 2
+    assert logic.summary(text, "reset_unknown") == 4
+
+
+# ---- Output that must fail ----
+
+def test_missing_summary_fails():
+    with pytest.raises(logic.LogicError, match="no 'failures"):
+        logic.summary("typical: code 80\n", "failures")
+
+
+def test_cut_log_fails():
+    text = (CASES / "trim_search_tb.log").read_text()
+    with pytest.raises(logic.LogicError):
+        logic.summary(text[: text.index("failures")], "failures")
+
+
+def test_garbled_count_fails():
+    for line in ("failures = x\n", "failures = -1\n", "failures = 2.5\n", "failures = \n"):
+        with pytest.raises(logic.LogicError, match="not a count"):
+            logic.summary(line, "failures")
+
+
+def test_two_summaries_fail():
+    with pytest.raises(logic.LogicError, match="2 'failures"):
+        logic.summary("failures = 0\nfailures = 3\n", "failures")
+
+
+# ---- The bench itself ----
+
+def run_bench(folder, benches=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    if benches is None:
+        command = [sys.executable, str(ROOT / "benches/logic.py")]
+    else:
+        # The same main() over another bench list
+        command = [sys.executable, "-c",
+                   "import importlib.util, sys; "
+                   f"spec = importlib.util.spec_from_file_location('logic', {str(ROOT / 'benches/logic.py')!r}); "
+                   "logic = importlib.util.module_from_spec(spec); spec.loader.exec_module(logic); "
+                   f"logic.BENCHES = {benches!r}; logic.main()"]
+    done = subprocess.run(command, capture_output=True, text=True, env=environment)
+    return done.returncode, done.stdout, done.stderr
+
+
+def test_bench_prints_both_figures(tmp_path):
+    code, out, err = run_bench(tmp_path)
+    assert code == 0, err
+    assert out.splitlines() == ["failures = 0", "reset_unknown = 0"]
+
+
+def test_bench_that_does_not_compile_fails(tmp_path):
+    broken = tmp_path / "broken_tb.sv"
+    broken.write_text("module broken_tb; initial begin $display(\"failures = 0\") end endmodule\n")
+    code, out, err = run_bench(tmp_path, [("broken_tb", str(broken), ("failures",))])
+    assert code != 0 and not out and "does not compile" in err
+
+
+def test_bench_without_summary_fails(tmp_path):
+    quiet = tmp_path / "quiet_tb.sv"
+    quiet.write_text("module quiet_tb; initial $display(\"nothing\"); endmodule\n")
+    code, out, err = run_bench(tmp_path, [("quiet_tb", str(quiet), ("failures",))])
+    assert code != 0 and not out and "no 'failures" in err
