@@ -71,11 +71,12 @@ def test_code_of_short_bus_fails():
 
 # ---- ngspice and wave.py output ----
 
-def test_value_from_a_search_log():
+def test_code_and_time_from_a_search_log():
+    # The search at tt chose code 70 (d1, d2, d6 high) and was done at 111.29 us.
     text = (CASES / "search.log").read_text()
-    assert trim.value(text, "b6") > 1.7
-    assert trim.value(text, "b7") < 0.1
-    assert trim.value(text, "t_done") == pytest.approx(1.119e-4, rel=0.01)
+    levels = [trim.value(text, f"b{bit}") for bit in range(8)]
+    assert trim.code_of(levels, 1.8) == 70
+    assert trim.value(text, "t_done") == pytest.approx(111.289e-6, rel=1e-4)
 
 
 def test_value_of_a_failed_measure_fails():
@@ -87,9 +88,10 @@ def test_value_of_a_failed_measure_fails():
 
 def test_figures_of_a_wave_log():
     figures = trim.figures_of((CASES / "code.wave.log").read_text())
-    assert figures["f_mhz"] == pytest.approx(5.0, abs=0.1)
-    assert figures["amp_ua"] == pytest.approx(20.0, abs=1.0)
-    assert "io4dc_ua" in figures and "v2dc_mv" in figures
+    assert figures["f_mhz"] == pytest.approx(4.98644)
+    assert figures["amp_ua"] == pytest.approx(19.495)
+    assert figures["io1dc_ua"] == pytest.approx(-0.842672)
+    assert figures["v2dc_mv"] == pytest.approx(1.96162)
 
 
 def test_figures_of_garbled_output_fails():
