@@ -26,12 +26,15 @@ TEN      = 1e-6                          # enable edge
 # first release was 8.83 us (ss_hot), and the cycle peaks hold within 1 % about 5 us later.
 T_START    = TEN + 14e-6
 STEP_S     = (SETTLE + 1 + WINDOW) / F_CLK
-SEARCH_END = T_START + 8 * STEP_S + 0.5e-6
+SEARCH_END = T_START + 8 * STEP_S + 0.2e-6
 
 # ---- Runs from enable --------------------------------------------------------
 RUN_END     = 36e-6
-TMAX        = "2n"                       # about 100 points a cycle at 5 MHz, for THD
-TMAX_SEARCH = "8n"                       # 8 ns moved f by 0.3 % against 2 ns at tt
+# Against 2 ns at tt (code 69), 4 ns moved f by -0.09 %, THD by 0.01 dB, the phase error by
+# 0.003 deg and the amplitude by -0.07 %, for 38 % fewer iterations. In the search deck 4 ns costs
+# the same iterations as 8 ns, because the comparator edges then cut fewer steps.
+TMAX        = "4n"
+TMAX_SEARCH = "4n"
 JOBS        = int(os.environ.get("LAHQO_JOBS", "3"))
 
 # ---- Stimulus ----------------------------------------------------------------

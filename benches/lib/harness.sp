@@ -9,8 +9,8 @@
 vdd   vdd   0 {vdd}
 
 * Bench reference, 10 uA into the pin from a source of 10 MOhm output resistance. The ideal part
-* is set for 10 uA at the pin's 0.62 V (tt), so the pin level moves the current by 0.1 uA a volt.
-.param ref_rout=10Meg ref_vpin=0.62
+* is set for 10 uA at the pin's 0.70 V (tt), so the pin level moves the current by 0.1 uA a volt.
+.param ref_rout=10Meg ref_vpin=0.70
 vref  vrefs 0 {vdd}
 iref  vrefs iref {10u - (vdd - ref_vpin) / ref_rout}
 rref  vrefs iref {ref_rout}
