@@ -55,7 +55,7 @@ def run(name, testbench, folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     totals = {"failures": 0, "reset_unknown": 0}
     try:

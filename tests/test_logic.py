@@ -102,3 +102,11 @@ def test_bench_without_summary_fails(tmp_path):
     quiet.write_text("module quiet_tb; initial $display(\"nothing\"); endmodule\n")
     code, out, err = run_bench(tmp_path, [("quiet_tb", str(quiet), ("failures",))])
     assert code != 0 and not out and "no 'failures" in err
+
+
+def test_bench_in_a_relative_folder(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR="out")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/logic.py")], capture_output=True, text=True,
+                          env=environment, cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["failures = 0", "reset_unknown = 0"]
