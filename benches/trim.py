@@ -264,9 +264,11 @@ def main():
         code, failed, t_trim = search(folder)
         print(f"search_code = {code}")
         print(f"search_fail = {int(failed)}")
+        if t_trim is not None:
+            print(f"t_trim_us = {t_trim:.6g}")
         if failed:
-            raise TrimError("the trim search ended with fail set, or did not end")
-        print(f"t_trim_us = {t_trim:.6g}")
+            raise TrimError("the trim search did not end" if t_trim is None else
+                            "the trim search ended with fail set (a window with no osc edge, or a chattering osc)")
 
         codes = neighbours(code)
         with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
