@@ -15,9 +15,9 @@ alter vc1 acmag=0
 alter vc2 acmag=1
 ac lin 1 1meg 1meg
 let c2f = imag(-i(vc2)) / (2 * pi * 1e6)
-let c1_pf = c1f[0] * 1e12
-let c2_pf = c2f[0] * 1e12
-let ratio_err_pct = (c2f[0] / c1f[0] - 1) * 100
+let c1_pf = ac1.c1f * 1e12
+let c2_pf = c2f * 1e12
+let ratio_err_pct = (c2f / ac1.c1f - 1) * 100
 print c1_pf c2_pf ratio_err_pct
 .endc
 .end
