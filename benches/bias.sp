@@ -17,18 +17,26 @@ cbp vbp 0 9.15p
 cbpc vbpc 0 1.31p
 cz vz 0 0.41p
 ccm vcm 0 0.34p
-* the holds of cells/lahqo.sp (transmission gates, rdyb from its own supply) onto node 1 and node 2,
-* 4.6 pF each (C1, C2 and the z-node devices). While held, CDU3 draws gm2 x kick ~4 uA out of node 2.
+* the holds of cells/lahqo.sp onto node 1 and node 2, 4.6 pF each (C1, C2 and the z-node devices),
+* with its own rdy inverter and rel delay (from its own supply). The holds carry only offsets until
+* rdy closes the tails; between rdy and rel CDU3 draws gm2 x kick, about 4 uA, out of node 2.
 vs4 vdd4 0 {vdd}
-xin rdyb rdy 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xip rdyb rdy vdd4 vdd4 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xh1n node1 rdyb vzk 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xh1p node1 rdy vzk vdd4 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xh2n node2 rdyb vzh 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xh2p node2 rdy vzh vdd4 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin rdyb rdy 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xip rdyb rdy vdd4 vdd4 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdu dly rdyb vdd4 vdd4 sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdd dly rdyb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdc 0 dly 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr1n relb dly 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xr1p relb dly vdd4 vdd4 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xr2n rel relb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xr2p rel relb vdd4 vdd4 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xh1n node1 relb vzk 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh1p node1 rel vzk vdd4 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh2n node2 relb vzh 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh2p node2 rel vzh vdd4 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cn1 node1 0 4.6p
 cn2 node2 0 4.6p
-bn2 node2 0 i = 4u*(v(en)/{vdd})*(1 - v(rdy)/{vdd})
+bn2 node2 0 i = 4u*(v(rdy)/{vdd})*(1 - v(rel)/{vdd})
 * iamp into a PMOS diode near vdd - 1.1 V, idac into the DAC's PMOS diode near vdd - 1.2 V
 viamp viam 0 {vdd-1.1}
 vmia viam iamp 0
@@ -47,9 +55,11 @@ icm 0 vcm sin(0 5u 5meg 4u)
 icmd 0 vcm pwl(0 0 6u 0 6.01u 3u 7u 3u 7.01u -3u 7.9u -3u 7.91u 0)
 .control
 set num_threads=1
-save vcm vz vzk vbn vbnc vbp vbpc en rdy node1 node2 vs#branch vun#branch vup#branch vmia#branch vidac#branch
+save xb.vzi xb.vr vzh rel vcm vz vzk vbn vbnc vbp vbpc en rdy node1 node2 vs#branch vun#branch vup#branch vmia#branch vidac#branch
 tran 2n 10u 0 2n
 meas tran vcm_v avg v(vcm) from=3.5u to=4u
+meas tran vzi_v avg v(xb.vzi) from=3.5u to=4u
+meas tran vr_v avg v(xb.vr) from=3.5u to=4u
 meas tran vz_v avg v(vz) from=3.5u to=4u
 meas tran vzk_v avg v(vzk) from=3.5u to=4u
 meas tran vbn_v avg v(vbn) from=3.5u to=4u
@@ -62,8 +72,6 @@ meas tran iam avg i(vmia) from=3.5u to=4u
 meas tran ida avg i(vidac) from=3.5u to=4u
 meas tran idd avg i(vs) from=3.5u to=4u
 meas tran ioff avg i(vs) from=9.5u to=10u
-let t_r = 0
-let t_rf = 0
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_r when v(rdy)=0.9 rise=1
 meas tran t_rf when v(rdy)=0.9 fall=1
@@ -74,9 +82,13 @@ meas tran n1_r find v(node1) when v(rdy)=0.17 rise=1
 meas tran n2_r find v(node2) when v(rdy)=0.17 rise=1
 meas tran vcm_r find v(vcm) when v(rdy)=0.17 rise=1
 meas tran vcm_max max v(vcm) from=5u to=6u
-let t_r2 = t_r + 0.5u
-meas tran vz_relmax max v(vz) from=$&t_r to=$&t_r2
-meas tran vz_relmin min v(vz) from=$&t_r to=$&t_r2
+meas tran t_l when v(rel)=0.9 rise=1
+meas tran vz_l find v(vz) when v(rel)=0.9 rise=1
+meas tran n1_l find v(node1) when v(rel)=0.9 rise=1
+meas tran n2_l find v(node2) when v(rel)=0.9 rise=1
+let t_l2 = t_l + 0.5u
+meas tran vz_relmax max v(vz) from=$&t_l to=$&t_l2
+meas tran vz_relmin min v(vz) from=$&t_l to=$&t_l2
 meas tran vcm_min min v(vcm) from=5u to=6u
 meas tran vcm_p avg v(vcm) from=6.8u to=7u
 meas tran vcm_m avg v(vcm) from=7.7u to=7.9u
@@ -86,6 +98,13 @@ echo "vzk_v = $&vzk_v"
 let a = 1000*(vzk_v - vz_v)
 echo "vzk_minus_vz_mv = $&a"
 echo "vbn_v = $&vbn_v"
+* follower offsets, the part of each rdy window that mismatch takes
+let a = 1000*(vz_v - vzi_v)
+echo "vz_offset_mv = $&a"
+let a = 1000*(vzk_v - vzi_v)
+echo "vzk_offset_mv = $&a"
+let a = 1000*(vcm_v - vr_v)
+echo "vcm_offset_mv = $&a"
 echo "vbnc_v = $&vbnc_v"
 echo "vbp_v = $&vbp_v"
 echo "vbpc_v = $&vbpc_v"
@@ -97,7 +116,7 @@ let a = 1e6*iam
 echo "iamp_ua = $&a"
 let a = -1e6*ida
 echo "idac_ua = $&a"
-* t_r = 0 means rdy never rose (the measure failed); then the figures at rdy are not valid.
+* A run in which rdy never rises fails: t_r is then a failed measure that later lines use.
 * The *_at_rdy figures are taken as rdy starts to rise (0.17 V), before the release's own steps
 * (hold-gate charge, the end of node 2's load), which vz_release_* reports.
 let a = 1e6*(t_r - t_en)
@@ -114,7 +133,12 @@ let a = 1000*(n1_r - vzk_v)
 echo "node1_at_rdy_mv = $&a"
 let a = 1000*(vcm_r - vcm_v)
 echo "vcm_at_rdy_mv = $&a"
-* vz step at the release (the held node 2 stops drawing ~4 uA from the vz buffer)
+* at rel: vz against its settled level, and the kick (node 1 - node 2) as released
+let a = 1000*(vz_l - vz_v)
+echo "vz_at_rel_mv = $&a"
+let a = 1000*(n1_l - n2_l)
+echo "kick_at_rel_mv = $&a"
+* vz over 0.5 us after rel (the held node 2 stops drawing ~4 uA from the vz buffer)
 let a = 1000*(vz_relmax - vz_v)
 echo "vz_release_max_mv = $&a"
 let a = 1000*(vz_relmin - vz_v)

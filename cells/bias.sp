@@ -109,44 +109,55 @@ xlev y vq s vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=
 xlb y vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA, the follower's current
 xh s y vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shunt device: sinks the replica's 10 uA + 2.5 uA; loop gain gm*ro of xlev
 xpy y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ y to vss when en is low
+* y carries the shunt loop's dominant pole: without it the loop gain stayed above one up to 10 GHz
+* (capacitive feed-through past 300 MHz) and had no unity-gain crossing (benches/stability.py)
+xlc y vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xrz vzi vzi s vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of the OTA pair device, 10 uA
 xrzs1 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
 xrzs2 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
 xrzs3 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
 xrzs4 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
 *
-* --- az buffer: two-stage Miller follower (NMOS pair, PMOS mirror, PMOS common source, unit sinks);
-*     vzh = vzi, the loop closed at vzh. Until rdy vzh holds node 2 (4.6 pF through the hold gate)
-*     and sources the ~4 uA that CDU3 draws from it (gm2 x the 30 mV kick). vz, the OTA reference
-*     and z level, hangs off vzh through xazr with the 41 pF decoupling: it carries no DC current
-*     (OTA gates only), so vz = vzh = vzi once settled. ---
-xazg azta bstb azt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid): the output is not pulled toward a false vzi
-xazt azt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 2 x unit 5 uA (V_DS >= 0.3 V at ss_cold)
-xaza azda vzh azta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pair, feedback side: weak inversion, high gm (fast loop: the load step at release)
-xazb azdb vzi azta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pair, input side
-xazla azda azda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode 2.5 uA
-xazlb azdb azda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
-xazo vzh azdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ output 3 x the mirror device: 7 uA at its density (no systematic offset)
-xazsg vzh bstb azs0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink switch, as xazg
-xazs azs0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3  $ 3 x unit sink ~7 uA: gm of the output stage for the release step; the DC load only sources
-xazcc azdb vzh sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ Miller cap: unity gain ~10 MHz; the hold gate's few kOhm isolate node 2's 4.6 pF
-* isolation of the decoupling from the buffer (doc/failures.md): with the 41 pF straight on the
-* buffer's output, its inductive output (about 110 uH at tt) and the 41 pF rang at 1.8 MHz with a
-* high Q (vz +-25 mV at tt, +-50 mV slewing at ff_cold, still ringing after rdy), the rdy window
-* checks kept resetting the timer (en to rdy 2.0 us at tt, 3.4 us at ff_cold) and the simulator
-* took 2 ps steps on the chattering checks. In series, a pfet in triode, gate at vss, in its own
-* well tied to vz (no body effect). Measured in start-up runs (vzh - vz over 41 pF x dvz/dt):
-* about 1.2 kOhm at tt and 4 to 8 kOhm at the cold corners as vz settles (cold raises |V_T|).
-* Above sqrt(L/C) = 1.6 kOhm the series L-R-C is over-damped; near 1 kOhm at tt it still damps
-* within a cycle. Half the width made the cold corners' vz settle too slowly for the rdy budget.
-* At 5 MHz vz still sees the 41 pF (0.78 kOhm).
-xazr vz vss vzh vz sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ damping resistor, triode, W/L=80: ~1.2 kOhm at tt, 4 to 8 kOhm cold
+* --- az and ah buffers: single-stage followers (NMOS pair, PMOS mirror, output at the mirror's
+*     copy), vz = vzi and vzh = vzi. Each load is its own compensation: az drives only vz with the
+*     41 pF (OTA gates, no DC current), ah drives the node-2 hold (4.6 pF through the hold gate).
+*     The first release's two-stage Miller follower drove both and had 33 deg at tt. Two followers,
+*     not one, because of the single stage's 1/gm output resistance (about 7 kOhm): the ~4 uA that
+*     CDU3 draws from the held node 2 between rdy and rel would move vz with it, and vz moving
+*     feeds OTA2, CDU3 and node 2 again (a positive loop of gain near one). L = 2 halves the
+*     offset from the unequal drain voltages of a single stage (-9.6 mV at tt with L = 1). ---
+xazg azta bstb azt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid)
+xazt azt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ tail 4 x unit 10 uA: slew and gm for the 41 pF
+xaza vz vz azta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, feedback side, drain at the output; weak inversion
+xazb azda vzi azta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, input side
+xazla azda azda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror diode 5 uA
+xazlb vz azda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror output, drives vz
+xahg ahta bstb aht0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up
+xaht aht0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ tail 4 x unit 10 uA: the hold's 4 uA within ~30 mV
+xaha vzh vzh ahta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, feedback side, drain at the output
+xahb ahda vzi ahta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, input side
+xahla ahda ahda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror diode 5 uA
+xahlb vzh ahda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror output, drives vzh
+* vzh keeps 0.5 pF of its own, so that with node 2 released its loop crosses near 40 MHz
+xahc vzh vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* vz start boost: the follower slews the 41 pF at only 10 uA. While armed, with vbp up and vz still
+* below the okz threshold, two wide PMOS sources at vbp (about 40 uA) charge vz straight.
+xbzi1 okzb okz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
+xbzi2 okzb okz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+xbzn1 bzg arm bz1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bzg = NAND(arm, okzb, bstb): low while boosting
+xbzn2 bz1 okzb bz2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 series stack
+xbzn3 bz2 bstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 series stack
+xbzp1 bzg arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
+xbzp2 bzg okzb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
+xbzp3 bzg bstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
+xbzs1 bzs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ boost source, about 20 uA (not a matched unit)
+xbzs2 bzs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ boost source
+xbzw vz bzg bzs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ boost switch
 * vz decoupling: sixteen nfet gate capacitors W=30 L=10 (about 2.6 pF each, 41 pF in all; short
 * fingers keep the channel's RC corner near 300 MHz). The OTA references' gate capacitance couples
 * the pair sources' swing into vz: without decoupling vz carried 1.8 mV at 2f, which entered every
-* OTA as HD2 of -28 dBc on io1 (doc/failures.md). Straight on the follower's output, 10 pF
-* resonated with it at 4.7 MHz (5.3 mV at f on vz, a 4.6 deg quadrature error) and 41 pF at about
-* 1.8 MHz with a high Q; xazr above now damps it.
+* OTA as HD2 of -28 dBc on io1 (doc/failures.md). On the first release's two-stage follower,
+* whose output was inductive, it resonated (doc/failures.md); on az it is the dominant pole.
 xazd1 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xazd2 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xazd3 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -163,22 +174,30 @@ xazd13 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 p
 xazd14 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xazd15 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xazd16 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazpu azdb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output device off when en is low
-xazpb azdb bstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output device off while vbp is not up
 * --- ak buffer: as az, input device 1.8x wider: vzk = vzi + ~30 mV (the start kick); its load is
-*     node 1 (4.6 pF, near-zero DC: gm1 and gm2 kick currents cancel) until rdy, nothing after ---
+*     node 1 (4.6 pF, near-zero DC: gm1 and gm2 kick currents cancel) until rel, and xakcc after ---
 xakg akta bstb akt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid): the output is not pulled toward a false vzi
 xakt akt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 2 x unit 5 uA
-xaka akda vzk akta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pair, feedback side: weak inversion, as az (fast)
-xakb akdb vzi akta vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ pair, input side 1.8x wider: +30 mV at tt (the kick; 2.3x gave 43 mV)
-xakla akda akda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode 2.5 uA
-xaklb akdb akda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
-xako vzk akdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ output 2 x the mirror device
-xaksg vzk bstb aks0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink switch, as xakg
-xaks aks0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ 2 x unit sink ~4.7 uA
-xakcc akdb vzk sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ Miller cap: as az
-xakpu akdb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output device off when en is low
-xakpb akdb bstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output device off while vbp is not up
+xaka vzk vzk akta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, feedback side, drain at the output
+xakb akda vzi akta vss sky130_fd_pr__nfet_01v8 w=14.4 l=2 ad=4.176 as=4.176 pd=29.38 ps=29.38  $ pair, input side 1.8x wider: the kick
+xakla akda akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror diode 2.5 uA
+xaklb vzk akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror output, drives vzk
+* With node 1 released, vzk carries only its own junctions; 0.5 pF keeps the loop's crossing
+* (gm / C, about 20 MHz) below the mirror pole.
+xakcc vzk vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+*
+* vzk start boost, as the vz one: ak slews node 1 at only 5 uA. One PMOS source at vbp (about
+* 10 uA) while vzk is below the okk threshold.
+xbki1 okkb okk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
+xbki2 okkb okk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+xbkn1 bkg arm bk1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bkg = NAND(arm, okkb, bstb): low while boosting
+xbkn2 bk1 okkb bk2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 series stack
+xbkn3 bk2 bstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 series stack
+xbkp1 bkg arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
+xbkp2 bkg okkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
+xbkp3 bkg bstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
+xbks bks vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ boost source, about 10 uA (not a matched unit)
+xbkw vzk bkg bks vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ boost switch
 *
 * --- VCM = vdd/2: reference from two equal pfet diodes in series, each in its own well (source = body),
 *     so each takes vdd/2 whatever the corner; a shunt buffer whose output mirror (x20 of a small diode)
@@ -233,7 +252,9 @@ xc2p okt cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * okz: vz against vzi (copy of the az pair, feedback side 10 % wider: high once vz > vzi - ~4 mV)
 xqzt qzt vbn qzk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the az pair's
 xqzk qzk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
-xqza qza vz qzt vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ vz side, 10 % wider: the margin (weak inversion: ~4 mV)
+xqza1 qza vz qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vz side, unit 1 of 3: window n Ut ln 3, about 56 mV at tt
+xqza2 qza vz qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vz side, unit 2 of 3: window n Ut ln 3, about 56 mV at tt
+xqza3 qza vz qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vz side, unit 3 of 3: window n Ut ln 3, about 56 mV at tt
 xqzb qzb vzi qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzi side, as xazb
 xqzl1 qzb qzb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vzi side
 xqzl2 qza qzb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output: qza falls once vz side conducts more
@@ -243,7 +264,9 @@ xqzi2 okz qza vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * okk: vzk against vzi, copy of the ak pair (1 : 1.8), feedback side 10 % wider
 xqkt qkt vbn qkk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the ak pair's
 xqkk qkk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
-xqka qka vzk qkt vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ vzk side, 10 % wider than xaka (~4 mV)
+xqka1 qka vzk qkt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzk side, unit 1 of 3 (xaka is one): window about 56 mV at tt
+xqka2 qka vzk qkt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzk side, unit 2 of 3 (xaka is one): window about 56 mV at tt
+xqka3 qka vzk qkt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzk side, unit 3 of 3 (xaka is one): window about 56 mV at tt
 xqkb qkb vzi qkt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ vzi side, as xakb
 xqkl1 qkb qkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode
 xqkl2 qka qkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
@@ -253,7 +276,9 @@ xqki2 okk qka vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * okc: vcm against vr, copy of the vcm pair, feedback side 10 % wider
 xqct qct vbn qck vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the vcm pair's
 xqck qck arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
-xqca qca vcm qct vss sky130_fd_pr__nfet_01v8 w=8.8 l=1 ad=2.552 as=2.552 pd=18.18 ps=18.18  $ vcm side, 10 % wider than xcl
+xqca1 qca vcm qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ vcm side, unit 1 of 3 (xcl is one): vcm > vr - ~56 mV at tt
+xqca2 qca vcm qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ vcm side, unit 2 of 3 (xcl is one): vcm > vr - ~56 mV at tt
+xqca3 qca vcm qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ vcm side, unit 3 of 3 (xcl is one): vcm > vr - ~56 mV at tt
 xqcb qcb vr qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ vr side, as xcr
 xqcl1 qcb qcb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode
 xqcl2 qca qcb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
@@ -265,7 +290,9 @@ xqci2 okc qca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xqyt qyt vbn qyk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA
 xqyk qyk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
 xqya qya vz qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vz side, as xaza
-xqyb qyb vzi qyt vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ vzi side, 10 % wider: the margin
+xqyb1 qyb vzi qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzi side, unit 1 of 3: window about 56 mV at tt
+xqyb2 qyb vzi qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzi side, unit 2 of 3: window about 56 mV at tt
+xqyb3 qyb vzi qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzi side, unit 3 of 3: window about 56 mV at tt
 xqyl1 qya qya vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vz side
 xqyl2 qyb qya vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output: qyb falls once the vzi side conducts more
 xqypu qyb arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qyb high (check failed) once disarmed (arms: slow, no kick into vzi)
@@ -274,25 +301,42 @@ xqyi2 oyz qyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xqxt qxt vbn qxk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA
 xqxk qxk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
 xqxa qxa vzk qxt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzk side, as xaka
-xqxb qxb vzi qxt vss sky130_fd_pr__nfet_01v8 w=7.92 l=1 ad=2.2968 as=2.2968 pd=16.42 ps=16.42  $ vzi side, 10 % wider than xakb
+xqxb1 qxb vzi qxt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ vzi side, unit 1 of 3 (xakb is one)
+xqxb2 qxb vzi qxt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ vzi side, unit 2 of 3 (xakb is one)
+xqxb3 qxb vzi qxt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ vzi side, unit 3 of 3 (xakb is one)
 xqxl1 qxa qxa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vzk side
 xqxl2 qxb qxa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
 xqxpu qxb arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qxb high once disarmed (arms)
 xqxi1 oyk qxb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xqxi2 oyk qxb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
-* allb = NAND(okt, okz, oyz, okk, oyk, okc): low when every check passes
+* okh: vzh > vzi - ~56 mV, as okz (vzh slews at 2 V/us and settles with a 40 ns time constant,
+* so one side suffices)
+xqht qht vbn qhk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA
+xqhk qhk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
+xqha1 qha vzh qht vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzh side, unit 1 of 3
+xqha2 qha vzh qht vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzh side, unit 2 of 3
+xqha3 qha vzh qht vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzh side, unit 3 of 3
+xqhb qhb vzi qht vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzi side
+xqhl1 qhb qhb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vzi side
+xqhl2 qha qhb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
+xqhpu qha arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qha high (check failed) once disarmed
+xqhi1 okh qha vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
+xqhi2 okh qha vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+* allb = NAND(okt, okz, oyz, okk, oyk, okc, okh): low when every check passes
 xn60 allb okt n6a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
 xn61 n6a okz n6b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
 xn62 n6b oyz n6c vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
 xn63 n6c okk n6d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
 xn64 n6d oyk n6e vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
-xn65 n6e okc vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
+xn65 n6e okc n6f vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND7 series stack
+xn66 n6f okh vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND7 series stack
 xn6p0 allb okt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
 xn6p1 allb okz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
 xn6p2 allb oyz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
 xn6p3 allb okk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
 xn6p4 allb oyk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
 xn6p5 allb okc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
+xn6p6 allb okh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND7 pull-up
 * timer: while allb is low a PMOS unit charges ct; allb high (a check lost) empties it at once
 xts ts vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit ~2.5 uA
 xtsw tc allb ts vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ charge switch, on while allb is low
