@@ -84,8 +84,6 @@ meas tran vcm_r find v(vcm) when v(rdy)=0.17 rise=1
 meas tran vcm_max max v(vcm) from=5u to=6u
 meas tran t_l when v(rel)=0.9 rise=1
 meas tran vz_l find v(vz) when v(rel)=0.9 rise=1
-meas tran n1_l find v(node1) when v(rel)=0.9 rise=1
-meas tran n2_l find v(node2) when v(rel)=0.9 rise=1
 let t_l2 = t_l + 0.5u
 meas tran vz_relmax max v(vz) from=$&t_l to=$&t_l2
 meas tran vz_relmin min v(vz) from=$&t_l to=$&t_l2
@@ -133,11 +131,9 @@ let a = 1000*(n1_r - vzk_v)
 echo "node1_at_rdy_mv = $&a"
 let a = 1000*(vcm_r - vcm_v)
 echo "vcm_at_rdy_mv = $&a"
-* at rel: vz against its settled level, and the kick (node 1 - node 2) as released
+* vz at rel against its settled level
 let a = 1000*(vz_l - vz_v)
 echo "vz_at_rel_mv = $&a"
-let a = 1000*(n1_l - n2_l)
-echo "kick_at_rel_mv = $&a"
 * vz over 0.5 us after rel (the held node 2 stops drawing ~4 uA from the vz buffer)
 let a = 1000*(vz_relmax - vz_v)
 echo "vz_release_max_mv = $&a"

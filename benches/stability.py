@@ -11,9 +11,9 @@ with the loading kept:
     Ti = (1 - ib) / ib       ib: current into the terminal, 1 A injected into the driving node
     T  = (Tv Ti - 1) / (Tv + Ti + 2)
 
-The whole IP is simulated at the nominal 5 MHz code in two states forced through rdy: held (rdy
-low, nodes on their holds, tails open) and running (rdy high, nodes released). In the running
-state the operating point is the oscillator's own DC equilibrium, with the amplitude loop at its
+The whole IP is simulated at the nominal 5 MHz code in three states forced through rdy and rel:
+held (nodes on their holds, tails open), closed (tails closed, nodes still held, the 0.5 us
+between rdy and rel) and running (nodes released). In the running state the operating point is the oscillator's own DC equilibrium, with the amplitude loop at its
 rail because nothing oscillates; the local loops do not depend on it.
 
 Run through 'signoff sim' or 'signoff run': decks include $SIGNOFF_HEADER and a probed copy of
@@ -48,6 +48,9 @@ LOOPS = [
     Loop("vzh_held",     "held", "bias",    "xaha", "g", "xdut.xbias"),
     Loop("vzk_held",     "held", "bias",    "xaka", "g", "xdut.xbias"),
     Loop("vzlevel_held", "held", "bias",    "xh",   "g", "xdut.xbias"),
+    Loop("vz_closed",    "closed", "bias",  "xaza", "g", "xdut.xbias"),
+    Loop("vzh_closed",   "closed", "bias",  "xaha", "g", "xdut.xbias"),
+    Loop("vzk_closed",   "closed", "bias",  "xaka", "g", "xdut.xbias"),
     Loop("vcm",          "run",  "bias",    "xcl",  "g", "xdut.xbias"),
     Loop("vz",           "run",  "bias",    "xaza", "g", "xdut.xbias"),
     Loop("vzh",          "run",  "bias",    "xaha", "g", "xdut.xbias"),
@@ -65,7 +68,7 @@ LOOPS = [
 ]
 
 TERMINALS = {"d": 1, "g": 2, "s": 3, "b": 4}
-STATES = {"held": "0", "run": "{vdd}"}
+STATES = {"held": ("0", "0"), "closed": ("{vdd}", "0"), "run": ("{vdd}", "{vdd}")}
 
 
 # ---------------------------------------------------------------------------
@@ -188,12 +191,14 @@ def top_levels():
 
 
 def force_rdy(text):
-    """rdy held by the bench at the state's level: the copy of the top gets one more source."""
+    """rdy, rel and relb held by the bench at the state's levels, by sources in the copy of the top."""
     out, done = [], False
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == ".ends" and len(words) > 1 and words[1].lower() == "lahqo":
             out.append("vstb_rdy rdy vss dc {rdy_level}")
+            out.append("vstb_rel rel vss dc {rel_level}")
+            out.append("vstb_relb relb vss dc {vdd-rel_level}")
             done = True
         out.append(line)
     if not done:
@@ -217,7 +222,7 @@ def deck(state, loops, netlist):
         f"* lahqo stability, state {state}",
         f".include {env('SIGNOFF_HEADER')}",
         f".include {netlist}",
-        f".param rdy_level={STATES[state]}",
+        f".param rdy_level={STATES[state][0]} rel_level={STATES[state][1]}",
         f".param code={CODE}",
         f".include {ROOT}/benches/lib/code.sp",
         "vdd vdd 0 {vdd}",

@@ -9,8 +9,9 @@
 *   vcm   vdd/2, buffered: p, n, the outputs, the detector and comparator inputs
 *   vz    z-node and OTA reference level: the gate of a replica nfet W=4 L=1 at 10 uA whose source
 *         is lifted so that the OTA tail node keeps the tail sink's headroom (design review R1):
-*         1.152 V at tt, 1.132 V at ss_cold, 1.213 V at ss_hot, 1.097 V at ff_cold (benches/bias.sp)
-*   vzk   vz + 30 mV, buffered: the node-1 hold level (the start kick)
+*         1.149 V at tt, 1.126 V at ss_cold, 1.208 V at ss_hot, 1.095 V at ff_cold (benches/bias.sp)
+*   vzh   vzi, buffered apart from vz: the node-2 hold level
+*   vzk   vzi + 20 to 30 mV, buffered: the node-1 hold level (the start kick)
 * Devices: nfet_01v8, pfet_01v8, cap_mim_m3_1 only.
 * Areas and perimeters in um (the models set scale=1u): ad=as=0.29*W, pd=ps=2*(W+0.29).
 .subckt bias iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac vdd vss
@@ -109,23 +110,25 @@ xlev y vq s vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=
 xlb y vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA, the follower's current
 xh s y vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shunt device: sinks the replica's 10 uA + 2.5 uA; loop gain gm*ro of xlev
 xpy y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ y to vss when en is low
-* y carries the shunt loop's dominant pole: without it the loop gain stayed above one up to 10 GHz
-* (capacitive feed-through past 300 MHz) and had no unity-gain crossing (benches/stability.py)
-xlc y vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* Miller cap across xh: without it the loop gain stayed above one up to 10 GHz (capacitive
+* feed-through past 300 MHz) and had no unity-gain crossing (benches/stability.py). Across xh,
+* not to vss: a cap from y to vss delayed the loop at start-up and vzi rose to 1.7 V at ss_cold.
+xlc y s sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrz vzi vzi s vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of the OTA pair device, 10 uA
 xrzs1 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
 xrzs2 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
 xrzs3 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
 xrzs4 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
 *
-* --- az and ah buffers: single-stage followers (NMOS pair, PMOS mirror, output at the mirror's
-*     copy), vz = vzi and vzh = vzi. Each load is its own compensation: az drives only vz with the
-*     41 pF (OTA gates, no DC current), ah drives the node-2 hold (4.6 pF through the hold gate).
-*     The first release's two-stage Miller follower drove both and had 33 deg at tt. Two followers,
-*     not one, because of the single stage's 1/gm output resistance (about 7 kOhm): the ~4 uA that
-*     CDU3 draws from the held node 2 between rdy and rel would move vz with it, and vz moving
-*     feeds OTA2, CDU3 and node 2 again (a positive loop of gain near one). L = 2 halves the
-*     offset from the unequal drain voltages of a single stage (-9.6 mV at tt with L = 1). ---
+* --- az and ah: single-stage followers (NMOS pair, PMOS mirror, output at the mirror's copy),
+*     vz = vzi and vzh = vzi. Each load is its own compensation: az drives only vz with the 41 pF
+*     (OTA gates, no DC current), ah the node-2 hold (4.6 pF through the hold gate) and 0.5 pF.
+*     The first release's two-stage Miller follower drove both and had 33 deg at tt. Two
+*     followers, not one, because of the single stage's 1/gm output resistance (about 7 kOhm):
+*     the ~4 uA that the held node 2 draws between rdy and rel would move vz with it, and vz
+*     moving feeds OTA2, CDU3 and node 2 again (a positive loop of gain near one). The pair at
+*     L = 2 and a wide PMOS mirror keep the offset from the single stage's unequal drain voltages
+*     to -3.5 mV at tt and -6 mV at ss_cold (-9.6 and -23 mV with L = 1 and a W = 8 L = 2 mirror). ---
 xazg azta bstb azt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid)
 xazt azt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ tail 4 x unit 10 uA: slew and gm for the 41 pF
 xaza vz vz azta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, feedback side, drain at the output; weak inversion
@@ -218,13 +221,18 @@ xcpu cdr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xcpd vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vcm to vss when en is low: the restart begins from a known state
 xcdc vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58 m=6  $ MOS decoupling 6 x 1000 um2 ~ 8.5 pF each: dominant pole and the 5 MHz hold
 *
-* --- rdy, self-timed. Four checks, all high before rdy may rise:
-*     c    a replica tail unit (vbn, vbnc) mirrored against 90 % of a unit taken straight from the
-*          bench reference (always valid): the tail mirrors carry >= 90 %;
-*     okz/oyz vz within vzi +-~4 mV, okk/oyk vzk within vzi + 30 mV +-~4 mV, okc vcm > vr - ~4 mV:
-*          each buffer's output against its input through a copy of that buffer's input pair, one device 10 % wider (the
-*          margin); vcm rises from vss, so one side suffices there;
-*     then a timer (a unit current into xtc, ~0.1 us) covers the held nodes' last millivolts and ringing.
+* --- rdy, self-timed. Seven checks, all high before rdy may rise:
+*     c       a replica tail unit (vbn, vbnc) mirrored against 80 % of a unit taken straight from
+*             the bench reference (always valid): the tail mirrors carry about 90 %;
+*     okz/oyz vz within vzi +-56 mV, okk/oyk vzk within vzi + 30 mV +-56 mV, okh vzh > vzi - 56 mV,
+*             okc vcm > vr - 51 mV (vzh and vcm rise from below, so one side suffices);
+*     then a timer (a unit current into xtc, ~0.1 us).
+*     Each window is the n Ut ln 3 of a pair with three units on one side and one on the other.
+*     Every window is at least 6 sigma of the offset it sees (the follower's and the check pair's
+*     own), from 40 mismatch samples at tt: follower offsets vz -3.6 +-2.7 mV, vzk 25.8 +-1.7 mV
+*     against vzi, vcm -0.6 +-4.4 mV against vr (benches/bias.sp); check-pair trip points -55.7
+*     +-3.6 mV (4 um pairs) and -51.1 +-2.5 mV (8 um pairs) in a DC sweep of the pair alone. The
+*     first release's windows were about +-4 mV, and in some samples rdy never rose.
 *     A set-reset latch (reset by en low, at once) holds rdy; rdy disarms the checks (no current after). ---
 xar1 arm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ arm = NOR(enb, rdy): checks on only while en high and rdy low
 xar2 arm rdy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down
@@ -238,18 +246,35 @@ xas1 arms armb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xas2 arms armb as1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow fall through the unit below
 xas3 as1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 2.5 uA: sets the fall time
 xasc arms vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9  $ ~0.2 pF
-* c: tail-mirror check
-xrr rr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit source
-xrrc ra vbnc rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit cascode
+* c: tail-mirror check. Every device four times over, in separate instances: with one of each the
+* current ratio at c was 1.157 with a sigma of 4.7 % (40 DC mismatch samples), a window of 3.4
+* sigma; with four, 1.163 and 2.3 %, 7 sigma.
+xrr1 rr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit source, 1 of 4
+xrr2 rr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit source, 2 of 4
+xrr3 rr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit source, 3 of 4
+xrr4 rr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit source, 4 of 4
+xrrc1 ra vbnc rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit cascode, 1 of 4
+xrrc2 ra vbnc rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit cascode, 2 of 4
+xrrc3 ra vbnc rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit cascode, 3 of 4
+xrrc4 ra vbnc rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit cascode, 4 of 4
 xrsw rv armb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ check supply, off once rdy is set
-xra ra ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode
-xrb c ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output into c
-xrs c iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 0.8 x unit from the reference diode at V_DS ~ vdd/2 (DIBL adds a few %): trips at ~90 % of the cascoded unit
+xra1 ra ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode, 1 of 4
+xra2 ra ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode, 2 of 4
+xra3 ra ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode, 3 of 4
+xra4 ra ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode, 4 of 4
+xrb1 c ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output into c, 1 of 4
+xrb2 c ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output into c, 2 of 4
+xrb3 c ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output into c, 3 of 4
+xrb4 c ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output into c, 4 of 4
+xrs1 c iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 0.8 x unit from the reference diode, 1 of 4
+xrs2 c iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 0.8 x unit from the reference diode, 2 of 4
+xrs3 c iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 0.8 x unit from the reference diode, 3 of 4
+xrs4 c iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 0.8 x unit from the reference diode, 4 of 4
 xc1n cb c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xc1p cb c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
 xc2n okt cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter: okt high when c is high
 xc2p okt cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
-* okz: vz against vzi (copy of the az pair, feedback side 10 % wider: high once vz > vzi - ~4 mV)
+* okz: vz against vzi, high once vz > vzi - ~56 mV
 xqzt qzt vbn qzk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the az pair's
 xqzk qzk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
 xqza1 qza vz qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vz side, unit 1 of 3: window n Ut ln 3, about 56 mV at tt
@@ -261,7 +286,7 @@ xqzl2 qza qzb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xqzpu qza arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qza high (check failed) once disarmed (arms: slow, no kick into vzi)
 xqzi1 okz qza vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter: okz high when qza is low
 xqzi2 okz qza vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
-* okk: vzk against vzi, copy of the ak pair (1 : 1.8), feedback side 10 % wider
+* okk: vzk against vzi, high once vzk > vzi + 30 mV - ~56 mV (the ak pair's 1 : 1.8, then 3 : 1)
 xqkt qkt vbn qkk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the ak pair's
 xqkk qkk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
 xqka1 qka vzk qkt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzk side, unit 1 of 3 (xaka is one): window about 56 mV at tt
@@ -273,7 +298,7 @@ xqkl2 qka qkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xqkpu qka arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qka high (check failed) once disarmed (arms: slow, no kick into vzi)
 xqki1 okk qka vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xqki2 okk qka vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
-* okc: vcm against vr, copy of the vcm pair, feedback side 10 % wider
+* okc: vcm against vr, high once vcm > vr - ~51 mV
 xqct qct vbn qck vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the vcm pair's
 xqck qck arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
 xqca1 qca vcm qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ vcm side, unit 1 of 3 (xcl is one): vcm > vr - ~56 mV at tt
@@ -285,8 +310,7 @@ xqcl2 qca qcb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xqcpu qca arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qca high (check failed) once disarmed (arms: slow, no kick into vzi)
 xqci1 okc qca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xqci2 okc qca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
-* oyz: vz < vzi + ~4 mV (vzi side 10 % wider); oyk: vzk < vzi + 30 mV + ~4 mV. With okz, okk a window:
-* a ringing buffer output resets the timer.
+* oyz: vz < vzi + ~56 mV; oyk: vzk < vzi + 30 mV + ~56 mV. With okz, okk a window.
 xqyt qyt vbn qyk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA
 xqyk qyk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
 xqya qya vz qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vz side, as xaza
