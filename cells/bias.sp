@@ -180,7 +180,7 @@ xazd16 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 p
 * --- ak buffer: as az, input device 1.8x wider: vzk = vzi + ~30 mV (the start kick); its load is
 *     node 1 (4.6 pF, near-zero DC: gm1 and gm2 kick currents cancel) until rel, and xakcc after ---
 xakg akta bstb akt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid): the output is not pulled toward a false vzi
-xakt akt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 2 x unit 5 uA
+xakt akt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ tail 4 x unit 10 uA: loop gain above one with node 1 held and the tails closed
 xaka vzk vzk akta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, feedback side, drain at the output
 xakb akda vzi akta vss sky130_fd_pr__nfet_01v8 w=14.4 l=2 ad=4.176 as=4.176 pd=29.38 ps=29.38  $ pair, input side 1.8x wider: the kick
 xakla akda akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror diode 2.5 uA
