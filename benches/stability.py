@@ -65,6 +65,8 @@ LOOPS = [
     Loop("rect_p",       "run",  "ampl_hw", "xa1",  "g", "xdut.xampl.xhp"),
     Loop("rect_n",       "run",  "ampl_hw", "xa1",  "g", "xdut.xampl.xhn"),
     Loop("zcd",          "run",  "zcd",     "xa1",  "g", "xdut.xzcd"),
+    Loop("servo_node2",  "run",  "servo",   "xa1",  "g", "xdut.xsva"),
+    Loop("servo_node1",  "run",  "servo",   "xa2",  "g", "xdut.xsvb"),
 ]
 
 TERMINALS = {"d": 1, "g": 2, "s": 3, "b": 4}

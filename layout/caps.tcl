@@ -4,7 +4,7 @@
 # Units of cap_mim_m3_1 15 x 15 um in 4 rows of 5, C1 (a) and C2 (b) paired by rotation about
 # the array centre. Bottom plates (metal3) form one vss sheet. Each top plate (metal4) drops to
 # a metal4 track in the gap below its row (C1) or above it (C2); metal5 bars at the array ends
-# join the tracks.
+# join the tracks. The two tracks in a gap sit 3 um apart: at 0.6 um they coupled c1 to c2 by 39 fF.
 
 set pattern {
     {a b a b a}
@@ -18,7 +18,7 @@ set unit_w   16.86
 set unit_h   15.40
 set plate_lo 0.395
 set plate_hi 15.005
-set gap      5.8
+set gap      8.2
 set pitch_y  [expr {$unit_h + $gap}]
 set track_h  2.0
 set stub_w   2.0
