@@ -150,7 +150,7 @@ foreach row $rows {
                 set lane_y [dict get $below_lanes $net]
                 rect metal1 [expr {$center - 0.16}] $strip_bottom [expr {$center + 0.16}] [expr {$strip_bottom + 0.5}]
                 square via1 $center [expr {$strip_bottom + 0.25}] 0.13
-                rect metal2 [expr {$center - 0.2}] [expr {$lane_y - 0.25}] [expr {$center + 0.2}] [expr {$strip_bottom + 0.45}]
+                rect metal2 [expr {$center - 0.19}] [expr {$lane_y - 0.25}] [expr {$center + 0.19}] [expr {$strip_bottom + 0.45}]
                 square via2 $center $lane_y 0.14
                 piece $net $lane_y [expr {$center - 0.3}]
             }
