@@ -226,7 +226,7 @@ xl2 g da sl vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.5
 xta ta vbn tb vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit NMOS source, 2.5 uA
 xts tb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch
 xgc g enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ m1 off when disabled
-xcc g iin sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Miller cap ~100 fF: 75 fF left the input loop at 41 deg (ff_cold), 130 fF the rectifier 3.3 % low
+xcc g iin sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ Miller cap ~75 fF: 100 and 130 fF raised the input loop margin but read the rectifier 3.1 to 3.3 % low
 * quarter copies meet at n: net s = -i/4 into n
 xsc sc enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch
 xpc pc vbp sc vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ib/4: one finger of xpb
