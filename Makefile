@@ -66,9 +66,9 @@ rtl-test:
 	grep -q '^failures = 0$$' $(BUILD)/rtl/logic.log
 	grep -q '^reset_unknown = 0$$' $(BUILD)/rtl/logic.log
 
-# Every configuration in signoff/, each to its verdict, then the worst of them
+# Every configuration in signoff/ but the locked limits it includes, each to its verdict
 signoff: layout
-	status=0; for config in signoff/*.toml; do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $$(ls signoff/*.toml | grep -v "\.limits\.toml$$"); do signoff run $$config || status=1; done; exit $$status
 
 # Drawn cells: each script writes build/layout/CELL.gds (never committed)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -34,59 +34,53 @@ top). Logic: `rtl/trim_search.sv`. Benches: `benches/`. Measurements: `tools/wav
 
 ## Results
 
-All figures below come from one run, called **R3** here: `signoff run signoff/lahqo.toml` on
-commit 7d9fdbc (2026-12-24; the spec check took 2888 s on 8 cores), read from its
-`build/signoff/lahqo/spec/values.csv` and the trim bench's `command.log`. Netlists are the
-schematic (no layout yet). A value outside its limit is marked **miss**; each miss is on the
-pending list with its reason. At tt every row is met.
+The second release runs from the clean-clone run named **C2** here: `.ci/run` on a clone of
+commit baf2756 (the same cells and benches as this commit, whose later changes are the
+pending list, the Makefile's list of configurations and documents), 2026-12-24, which took 52.6
+minutes. The oscillator's benches simulate the extracted OTA and capacitor array and the
+schematic of every other cell, with wire-load estimates between the blocks. A value outside its
+limit is marked **miss**; each row that misses or gives no value is on the pending list.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| f_trim, MHz (4.925 to 5.075) | 4.990 (code 69) | 4.993 (code 84) | 4.996 (code 113) | 5.009 (code 38) |
-| range_low, f at code 0, MHz (at most 4) | 2.59 | 2.41 | 2.05 | 3.26 |
-| range_high, f at code 255, MHz (at least 6.5) | 9.44 | 8.52 | 7.41 | 12.2 |
-| thd of io1, dBc (at most -34; stretch -40) | -47.2 | -45.6 | -46.4 | -43.0 |
-| phase, io1-io2 quadrature error, deg (+-3) | 1.23 | 0.87 | 1.23 | 0.78 |
-| start_time, t90 from enable, us (at most 20) | 5.99 | 7.57 | 8.83 | 4.45 |
-| start_overshoot, % (at most 10) | 2.04 | **12.5 miss** | 0.38 | 6.42 |
-| idd, mA (at most 1.2, tt only) | 1.158 | (1.192) | (1.385) | (0.993) |
-| trim_amp, io1 peak, uA (19 to 21) | 19.51 | 19.88 | 20.08 | **18.91 miss** |
-| t_rdy, enable to rdy, us (at most 1.5) | 1.02 | **1.74 miss** | 1.25 | 1.17 |
-| reenable_t90, us (+-0.5) | -0.12 | **-1.52 miss** | -0.46 | -0.31 |
-| reenable_overshoot, points (+-1) | -0.18 | **-1.50 miss** | 0.10 | 0.04 |
-| delta_margin, settled delta, % (-15 to +5) | -3.18 | -2.15 | -3.61 | -1.49 |
-| cdta_unshared_phase, deg (at most 1.6) | 0.97 | 0.32 | 1.04 | 0.87 |
-| cdta_hd3, dBc (at most -40) | -49.9 | -44.8 | -51.9 | -46.1 |
-| cdta_gz, uS (at most 0.5) | 0.37 | **0.79 miss** | **4.36 miss** | **0.60 miss** |
-| cdta_zin, Ohm (at most 1000) | 207 | **1148 miss** | 600 | 115 |
-| cdta_tail_margin, mV (at least 50; judged at ss_cold) | | **14.5 miss** | | |
-| cdta_tail_margin_255, mV (at least 50; judged at ss_hot) | | | **-67.6 miss** | |
-| dac_copy, % (at most 1) | 0.47 | 0.28 | 0.59 | 0.72 |
-| ampl_rect, % (+-3) | 2.92 | -0.49 | 2.84 | 2.47 |
-| ampl_delta_low, % (at most -20) | -22.2 | -25.3 | -21.5 | -24.0 |
-| ampl_delta_high, % (at least 10) | 10.8 | **7.88 miss** | **9.97 miss** | 11.5 |
-| zcd_hysteresis, uA (0.3 to 1.5) | 0.86 | 0.87 | 0.72 | 1.06 |
-| zcd_delay, ns (at most 20) | 13.8 | 14.5 | 14.7 | 12.9 |
-| zcd_duty, % (45 to 55) | 52.0 | 51.8 | 52.5 | 51.3 |
-| bias_off, uA (at most 1) | 0.006 | 0.003 | 0.013 | 0.003 |
+| f_trim, MHz (4.925 to 5.075) | 4.988 (code 64) | no value | no value | 4.998 (code 34) |
+| thd, dBc (at most -34) | -47.7 | no value | no value | -48.7 |
+| phase, deg (+-3) | 1.73 | no value | no value | 1.74 |
+| start_time, us (at most 20) | 5.66 | no value | no value | 3.44 |
+| start_overshoot, % (at most 10) | 3.7 | no value | no value | 9.5 |
+| amplitude, uA (19 to 21) | 19.47 | no value | no value | **18.85 miss** |
+| idd, mA (at most 1.2, tt only) | 1.154 | | | |
+| t_rdy, us (at most 1.5) | 0.74 | no value | no value | 0.62 |
 
-Supply currents in brackets are printed by the trim bench but not judged (the specification sets
-supply current at tt only). The trim bench's three tail currents at the chosen code (design
-review R2), tt: 33.6, 34.7, 34.7 uA.
+"No value": at 1.7 V (ss_cold and ss_hot) the initial operating point of the whole oscillator
+fails in ngspice in every oscillator bench of run C2, while the bias bench alone passes there. The
+cause has not been found; it is the first item of the next work.
 
-**Mismatch (phase_mismatch, phase_amp; 40 samples at tt at code 70, the tt search's code in R3): not met.**
-34 of the 40 samples give no figure: 22 do not oscillate, 11 do not settle, 1 has too few samples
-a cycle. Of the 6 figures, four are 0.95 to 1.27 deg at 18.8 to 20.6 uA and two are 60 to 70 uA
-relaxation cycles. The cause found so far (`doc/failures.md`, mismatch): the integrator nodes'
-DC offsets put DC into the amplitude detector, which reads it as amplitude and turns the loop down
-until the oscillation dies. This is the next release's work.
+Other figures of run C2:
 
-Rows of the specification that need the model (code_step, model_agree, imbalance_stretch) have no
-bench yet; they are on the pending list.
+- Mismatch (40 samples at tt, code 70): rdy rises in every sample (bias bench, row t_rdy_mismatch,
+  0.89 to 0.98 us), but 23 of 40 phase runs give no figure. The amplitude detector still reads the
+  node DC as amplitude (its DC-rejecting rectifier is not finished).
+- Offset budget (bench offset, 40 samples at tt, both loop nodes held at VZ): the DC error current
+  into node 1 has a sigma of 4.8 uA (largest 11.1 uA) and into node 2 of 2.5 uA (largest -7.06 uA,
+  a miss of the project's +-7 uA row). Without correction these put 34 mV and 18 mV (sigma) on the
+  nodes against the OTA's +-70 mV flat range, and up to 7 uA on the detector against the 6.4 uA
+  target. The node DC servos reach +-12.5 uA (node 1) and +-7.5 uA (node 2).
+- Loop stability (bench stability): least margin 42.6 deg at tt, at the rectifier inputs; the
+  node DC servos 91 deg with crossings near w0/240 and w0/1470 (a run of three loops at tt); the
+  bias followers at least 82 deg, the CDU inputs at least 85 deg.
+- Drawn cells (signoff/caps.toml, cdu.toml, ota.toml): drc, lvs and pex pass, each cell's row is
+  met at every corner and the caps layout fault (a C2 unit joined to c1) is caught by lvs. caps
+  4.95 pF and 4.95 pF, ratio error +0.04 %, c1 to c2 coupling 26 fF, 9347 um2; OTA 7034 um2, its Gm
+  158.6 uS at tt after extraction against 136.8 uS on the schematic and its 1x output lag 1.15 deg
+  against 0.38 deg; CDU 11489 um2.
+- Logic (bench logic): 0 failures and 0 unknown outputs after reset.
 
-Plots (generated by `tools/plots.py` from run R3's trim bench folder at tt; the generator is
-committed with them): `doc/plots/start_tt.png` (io1 and io2 from enable), `doc/plots/spectrum_tt.png`
-(io1's harmonics over the settled window).
+The trim bench took 17.7 minutes alone at tt (search started 14 us after enable, trim time from
+enable to done 110.3 us). `make sim` takes about 1.5 minutes.
+
+Plots: `doc/layout_ota.png` and `doc/layout_cdu.png` (KLayout renderings of the drawn cells). The
+start-up and spectrum plots in `doc/plots/` are still those of the first release (run R3).
 
 ## Set up and run
 
@@ -94,10 +88,14 @@ On a fresh machine with the tools this project needs (ngspice 45, Icarus Verilog
 Python 3 with venv, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool):
 
     bash .ci/run          # installs the Python packages, then runs the tests: make test
-    make sim              # runs the oscillator at tt: start-up, trim search, runs at the code
+    make sim              # the oscillator from enable at code 70, tt, and its start-up plot
+    make trim             # the trim bench (search closed round the transistors) at one corner
+    make trim-mismatch    # the trim over eight mismatch samples at tt (outside CI)
+    make layout           # the drawn cells' GDS into build/layout (never committed)
 
 `make test` runs the pytest tests of `tools/wave.py`, the trim search's own Icarus bench and
-`signoff run signoff/lahqo.toml` (every bench at all four corners and the 40-sample mismatch run).
+`signoff run` on every configuration in `signoff/` (the oscillator's, every bench at all four
+corners with its mismatch runs, and one for each drawn cell).
 `make bench BENCH=cdta CORNER=ss_cold` runs one bench at one corner.
 
 `signoff` is a tool the project needs: it judges the rows of the specification and the
@@ -160,8 +158,7 @@ yet accounted for. Other budgets missed:
 
 ## Documents
 
-- `doc/review.md`: the design review's faults R1..R7 and the second review's case, each with the
-  test or run that covers it and its result.
+- `doc/design_review.rst`: the design review's faults, each with its test or run and its result.
 - `doc/failures.md`: each design failure met, its cause and its fix.
 - `signoff/pending`: every row not yet met at every corner, and every part of the specification
   not built yet.

@@ -21,6 +21,24 @@ block. Figures name the bench that showed them.
   the cascoded replica. Fix: ratio 0.8 at the reference's V_DS, which trips near 90 % of the
   cascoded unit.
 
+- **rdy never rose in some mismatch samples** (second release). The window checks of about
+  +-4 mV were narrower than the follower and check-pair offsets (sigma 2 to 5 mV, from a 40-sample
+  bias bench run and DC sweeps of the check pairs alone). Fix: three-to-one unit check pairs (about
+  +-56 mV, 10 to 15 sigma) and four instances of every device of the tail-mirror check (7 sigma).
+- **The bias bench passed t_rdy when rdy never rose.** A default of zero stood in for the failed
+  measure and gave t_rdy_us = -0.505. Fix: the default is gone, so the run fails.
+- **The vz and vzk followers had 33 and 21 deg of phase margin at tt** (bench stability). The
+  two-stage followers drove the 41 pF and the held nodes through a damping pfet. Fix: single-stage
+  followers whose load is their compensation, each with a start boost; vz, the node-2 hold (vzh)
+  and vzk each get their own follower, because one follower for vz and the hold let the held node's
+  4 uA move vz in a loop of gain near one; the vzk tail went from 5 to 10 uA (no unity crossing
+  with the nodes held).
+- **The vz replica's shunt loop had loop gain above one up to 10 GHz.** Fix: 0.5 pF from y to s;
+  a capacitor from y to vss instead delayed the start and sent vzi to 1.7 V at ss_cold.
+- **rdy rises with the supply when en is tied high** (bench ramp at tt, open). The rdy latch has
+  no power-on reset, so it came up set at vdd = 0.2 V and released the nodes at 8.6 us, with vz at
+  0.44 V; the loop then fell into the large state. Fix to make: a power-on reset of the latch.
+
 ## dac
 
 - **The DAC seemed not to settle at the ss corners** (false 4 % jumps in the source current of
@@ -68,6 +86,18 @@ block. Figures name the bench that showed them.
 - **The ramp preset set by a width ratio was off by a large factor**: the narrow (W = 0.42 um)
   ramp device does not scale with W. Fix: replica width set by simulation; the preset still
   varies from 11 to 15 % over the corners.
+
+- **A large state outside the amplitude loop** (bench recover at tt). With delta forced to +10 %
+  for 10 us, io1 grew to 69 uA at 3.1 MHz and stayed there with the loop railed at delta = -20 %:
+  the CDU inputs clip at +-20 uA for gm1's and gm2's paths alike, so the delta ratio no longer damps
+  the swing. Fix: while vint sits past the top of its range (about 1.4 V) tail 1 is cut to zero;
+  the swing dies and the loop takes over again. The first cut of that clamp referred its trip
+  device to vcm, so its output fell only to vcm and never switched the inverter; the inverter now
+  switches near 1.2 V.
+- **The rectifier inputs' loops had 41 to 43 deg of margin** (bench stability, ff_cold and tt,
+  with the wire loads on pk_p and pk_n). A Miller cap of 130 fF gave 53 deg but read the rectifier
+  3.3 % low, and 100 fF gave 42 deg and 3.1 %; both miss a row, so the 75 fF stays and the row is
+  pending.
 
 ## cdta
 
@@ -186,3 +216,37 @@ mismatch row stays on the pending list.
   device of the comparator at L = 0.18 um, and its hysteresis sources steered between x and a
   rail instead of switched off (no floating node). A 6 us start-up run at ff_cold now takes 25 s
   (was 105 s); method=gear, xmu=0.4, abstol=1e-10 and gmin=1e-10 had each changed nothing.
+
+## node DC servos
+
+- **The servo presets let go during the hold** (phase bench at tt). An nfet alone cannot pass vz
+  (1.15 V) with its gate at 1.8 V, so each integrator ran off while the nodes were held and
+  injected its full range at the release: io1 jumped to -25 uA. Fix: transmission-gate presets;
+  the release is now as clean as without the servos.
+- **A W = 0.42 nfet has no model beyond L = 20 um.** The slow servo's tail at L = 24 stopped
+  ngspice ("could not find a valid modelname"). Fix: L = 20 and a larger integrator capacitor.
+
+## trim search and benches
+
+- **An analog 40 MHz clock slowed the search deck by at least 1.7x**, its edges cutting the time
+  steps. Fix: the clock stays digital, since it reaches only the logic model.
+- **Measures at a deck's last time point failed "out of interval"** (shortened search deck). Fix:
+  measure 10 ns before the end.
+- **8 ns steps fell to 0.05 ns once a cycle in the search deck** (about 9700 steps under 1 ns in
+  84 us). Fix: 4 ns steps, which cost the same iterations and are more accurate.
+- **A one-point ac analysis gives scalars** that ngspice cannot index, which voided the caps
+  bench. Fix: each result read from its own plot.
+
+## layout
+
+- **licon.2 in the OTA's mirror rows (208 faults):** devices of unequal width abutted on their
+  guard rings put tap contacts at different heights. Fix: 0.6 um between rings and one metal1 rail
+  a row.
+- **nwell.2a and hvi.5 in the PMOS rows:** each device's own n-well stopped 0.07 um short of its
+  neighbour's. Fix: one n-well over each PMOS row.
+- **met2.2 in the CDU (22 faults):** 0.4 um metal2 drops on the L = 0.15 common-gate devices.
+  Fix: 0.38 um drops.
+- **Magic drew no via4 cut in a 1.0 um via4 area** (caps: the tracks floated, lvs found 8
+  nets). Fix: 1.4 um areas (via4.1 + 2 via4.4 = 1.18 um).
+- **The caps array coupled c1 to c2 by 39 fF** with its two tracks 0.6 um apart in each gap.
+  Fix: 3 um apart, 26 fF (the rest is between neighbouring plates).
