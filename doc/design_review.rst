@@ -35,7 +35,7 @@ R10   high      search starts after the amplitude settles    trim bench, make tr
 R11   high      servo sign +(K/s) v2 into node 1             bench stability (servo loops)     91 deg at tt, crossings near w0/240 and
                                                                                                w0/1470
 R12   high      rdy windows of at least 6 sigma              row t_rdy_mismatch (40 samples)   met: rdy in every sample, 0.89 to 0.98 us
-R13   medium    io1/io2 balance row on transistors           trim bench amp_ratio_db           printed (-0.08 dB at tt); its row is not
+R13   medium    io1/io2 balance row on transistors           trim bench amp_ratio_db           printed (-0.13 dB at tt); its row is not
                                                                                                yet written
 C1    high      amplitude rows                               row amplitude, phase_amp          19.47 uA at tt, 18.85 at ff_cold (miss)
 M1    high      detector DC rejection and node DC servos     bench offset, phase bench node    servos built (offset rows: node 1 met,
