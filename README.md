@@ -76,8 +76,9 @@ Other figures of run C2:
   against 0.38 deg; CDU 11489 um2.
 - Logic (bench logic): 0 failures and 0 unknown outputs after reset.
 
-The trim bench took 17.7 minutes alone at tt (search started 14 us after enable, trim time from
-enable to done 110.3 us). `make sim` takes about 1.5 minutes.
+The trim bench took 17.7 minutes alone at tt (`signoff sim signoff/lahqo.toml trim --corner tt
+-j 3` on commit 1590485, before the servos and the new bias cell; search started 14 us after
+enable, trim time from enable to done 110.3 us). `make sim` took 1.5 minutes on commit f61cdb2.
 
 Plots: `doc/layout_ota.png` and `doc/layout_cdu.png` (KLayout renderings of the drawn cells). The
 start-up and spectrum plots in `doc/plots/` are still those of the first release (run R3).
