@@ -67,7 +67,7 @@ Other figures of run C2:
   nodes against the OTA's +-70 mV flat range, and up to 7 uA on the detector against the 6.4 uA
   target. The node DC servos reach +-12.5 uA (node 1) and +-7.5 uA (node 2).
 - Loop stability (bench stability): least margin 42.6 deg at tt, at the rectifier inputs; the
-  node DC servos 91 deg with crossings near w0/240 and w0/1470 (a run of three loops at tt); the
+  node DC servos 91 deg with crossings near w0/240 and w0/1470 (`signoff sim ... stability --corner tt` of those three loops on the tree of commit 1ea74fb); the
   bias followers at least 82 deg, the CDU inputs at least 85 deg.
 - Drawn cells (signoff/caps.toml, cdu.toml, ota.toml): drc, lvs and pex pass, each cell's row is
   met at every corner and the caps layout fault (a C2 unit joined to c1) is caught by lvs. caps
