@@ -41,7 +41,8 @@ C1    high      amplitude rows                               row amplitude, phas
 M1    high      detector DC rejection and node DC servos     bench offset, phase bench node    servos built (offset rows: node 1 met,
                                                              and output DC                     node 2 -7.06 uA miss); detector open
 M2    high      wide rdy windows                             row t_rdy_mismatch                met
-M3    high      every loop at 45 deg                         bench stability, loop_stability   42.6 deg at tt (rectifier inputs), open
+M3    high      every loop at 45 deg                         bench stability, loop_stability   37.8 deg at tt (rectifier input), -121.8 at
+                                                                                               ff_cold (vz follower, tails closed), open
 M4    high      detector monotonic; large state limited      bench recover                     tail-1 clamp ends the 69 uA state; recovery
                                                                                                not within 20 us, open
 ====  ========  ===========================================  ================================  ===========================================

@@ -66,9 +66,10 @@ Other figures of run C2:
   a miss of the project's +-7 uA row). Without correction these put 34 mV and 18 mV (sigma) on the
   nodes against the OTA's +-70 mV flat range, and up to 7 uA on the detector against the 6.4 uA
   target. The node DC servos reach +-12.5 uA (node 1) and +-7.5 uA (node 2).
-- Loop stability (bench stability): least margin 42.6 deg at tt, at the rectifier inputs; the
-  node DC servos 91 deg with crossings near w0/240 and w0/1470 (`signoff sim ... stability --corner tt` of those three loops on the tree of commit 1ea74fb); the
-  bias followers at least 82 deg, the CDU inputs at least 85 deg.
+- Loop stability (bench stability, run C2): least margin 37.8 deg at tt, at a rectifier input,
+  and -121.8 deg at ff_cold, at the vz follower with the tails closed (not yet studied); no value
+  at 1.7 V. The node DC servos gave 91 deg with crossings near w0/240 and w0/1470 in a run of
+  those loops alone at tt (`signoff sim ... stability --corner tt` on the tree of commit 1ea74fb).
 - Drawn cells (signoff/caps.toml, cdu.toml, ota.toml): drc, lvs and pex pass, each cell's row is
   met at every corner and the caps layout fault (a C2 unit joined to c1) is caught by lvs. caps
   4.95 pF and 4.95 pF, ratio error +0.04 %, c1 to c2 coupling 26 fF, 9347 um2; OTA 7034 um2, its Gm
