@@ -31,7 +31,9 @@ xip rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.
 * rdyt rises slowly (a weak W = 0.42 L = 20 um pull-up on about 0.1 pF: some 100 ns), so the tails
 * ramp in: closed at once, the open copies' collapsed outputs pulled the tail nodes down and the
 * OTAs put a 79 uA spike on io1 at the release (doc/failures.md). rdyt falls at once with rdy.
-xtu rdyt rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* (two L = 10 um in series: the kit's W = 0.42 L = 20 um bin has a negative Pclm at ss)
+xtu rdyt rdyb tum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtv tum rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd rdyt rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xt1 tail1 rdyt it1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xt2 tail2 rdyt it2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -39,7 +41,9 @@ xt3 tail3 rdyt it3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.5
 * rel: rdy delayed by about 0.5 us, self-timed: a weak pull-up (W = 0.42 L = 20 um, about 1.3 uA)
 * charges an nfet gate capacitor (W = L = 10 um, about 0.85 pF) to the next inverter's threshold;
 * the pull-down resets it at once when rdy falls. Two inverters square the slow ramp.
-xdu dly rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* (two L = 10 um in series, as xtu)
+xdu dly rdyb dum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdv dum rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdd dly rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdc vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xr1n relb dly vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -50,13 +54,16 @@ xr2p rel relb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3
 * device alone is strongly on. W = 2 + 4 um: a few kOhm at tt, which also isolates the vz and vzk
 * followers from the 4.6 pF loop capacitors (with W = 4 + 16 um the vzk follower oscillated in
 * some mismatch samples and rdy never rose: doc/failures.md). The holds carry only offsets while
-* the tails are open, and about 4 uA (15 to 20 mV) in the 0.5 us between rdy and rel. At ss_cold
-* both halves are near threshold and the hold is weak (open for the corners release). Minimum L
+* the tails are open, and about 4 uA (15 to 20 mV) in the 0.5 us between rdy and rel. Minimum L
 * keeps the channel charge (under 1 fC) negligible against the kick (30 mV x 4.6 pF = 138 fC).
+* Node 2's hold carries the kick: once the tails ramp in, OTA2 turns node 1's +30 mV into some
+* 8 uA that CDU3 puts on node 2. At ss_cold, where both halves are near threshold, W = 2 + 4 um
+* let node 2 sag 250 mV below vzh and it was still 70 mV low at rel: a 26 uA spike on io1 at the
+* release (doc/failures.md). W = 6 + 12 um holds it within 20 mV of vzh at the release.
 xh1n node1 relb vzk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh1p node1 rel vzk vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xh2n node2 relb vzh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xh2p node2 rel vzh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh2n node2 relb vzh vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xh2p node2 rel vzh vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Node DC servos. Node 2's (sensing v2, into node 1 through CDU1's n) runs near w0/200 and costs
 * no quadrature; its +-12.5 uA covers the largest node-1 error of the offset bench's 40 samples
 * (11.4 uA). Node 1's (sensing v1, into node 2 through CDU3's n) runs near w0/600, where its

@@ -15,13 +15,19 @@ xa2 vs sn ta vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * mirror load
 xla da da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlb vs da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail of tens of nA from the vbn unit law (W=2 L=2 at 2.5 uA): it sets gm_int, so the corner
-xta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ltail} ad=0.12 as=0.12 pd=1.42 ps=1.42
+* tail of tens of nA from the vbn unit law (W=2 L=2 at 2.5 uA): it sets gm_int, so the corner.
+* Two devices of ltail/2 in series: the kit's W = 0.42 L = 20 um bin has a negative Pclm at ss
+* and the oscillator's operating point failed there with one (doc/failures.md)
+xta ta vbn tm vss sky130_fd_pr__nfet_01v8 w=0.42 l={ltail/2} ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtm tm vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ltail/2} ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs vs vss sky130_fd_pr__cap_mim_m3_1 w={wcap} l={wcap}
 * preset to the balance point until release: a transmission gate, since vz is too high for an
-* nfet alone (with one, vs ran off during the hold and kicked io1 to -25 uA at the release)
-xps vs relb vz vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpsp vs rel vz vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* nfet alone (with one, vs ran off during the hold and kicked io1 to -25 uA at the release).
+* W = 2 + 4 um: vs must follow vz's 0.35 V step at rdy within the 0.5 us to rel across up to
+* 6.7 pF; with W = 0.84 + 0.84 um vs was still 0.17 V low at ss_cold when the holds needed it, and
+* the unbalanced actuator put its whole range on the held node
+xps vs relb vz vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsp vs rel vz vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- actuator, +-2.5 uA a unit of tail ----
 * W/L = 1/2 keeps gm_act near 38 uS at 5 uA a side

@@ -225,6 +225,20 @@ mismatch row stays on the pending list.
   the release is now as clean as without the servos.
 - **A W = 0.42 nfet has no model beyond L = 20 um.** The slow servo's tail at L = 24 stopped
   ngspice ("could not find a valid modelname"). Fix: L = 20 and a larger integrator capacitor.
+- **Every oscillator bench failed its operating point at ss_cold and ss_hot** (run C2: "transient
+  op failed, timestep too small"; the bias bench alone passed). Cause: the kit's W = 0.42 L = 20
+  um bin has a negative Pclm at ss, for nfet and pfet alike (ngspice without the hsa compatibility
+  mode stops on it; with it the model is simply wrong), and the slow servo's tail used that bin;
+  removing that servo alone let the operating point through. Fix: two W = 0.42 L = 10 um devices
+  in series for the servo tail and for the two slow pull-ups of cells/lahqo.sp. A sweep of W =
+  0.42 at L = 4 to 20 um over tt, ss, ff, sf and fs found the bad bin at L = 20 and ss only.
+- **A 27 uA spike on io1 at the release at ss_cold** (phase bench, after the fix above; t90 read
+  as 0.9 us and the overshoot as 92 %). The slow servo's preset gate (W = 0.84 + 0.84 um) could
+  not follow vz's 0.35 V step at rdy across its 6.7 pF, so its actuator sat unbalanced during
+  the hold and drove its full range into node 2; node 2's hold (W = 2 + 4 um), near threshold at
+  1.7 V, also had to carry the kick's 8 uA from OTA2 and let node 2 sag 250 mV below vzh. Fix:
+  presets of W = 2 + 4 um and node 2's hold of W = 6 + 12 um: the release spike fell to 17 uA,
+  t90 5.28 us and overshoot 4.5 % in the same run.
 
 ## trim search and benches
 
