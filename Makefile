@@ -9,7 +9,7 @@ BUILD   := build
 JOBS    ?= 2
 SAMPLES ?= 8
 
-.PHONY: all sim trim trim-mismatch bench test pytest rtl-test signoff plots layout clean
+.PHONY: all sim trim trim-mismatch crossings bench test pytest rtl-test signoff plots layout clean
 
 all: test
 
@@ -48,6 +48,10 @@ trim-mismatch:
 	       echo "| $${run##*_} | $$(get search_code) | $$(get code) | $$f | $$(get amp_ua) | $$(get t_trim_us) | $$result |"; \
 	   done; } > $(BUILD)/trim-mismatch/summary.md
 	cat $(BUILD)/trim-mismatch/summary.md
+
+# Each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md
+crossings:
+	JOBS=$(JOBS) $(PYTHON) tools/crossings.py
 
 # One bench at one corner while designing: make bench BENCH=cdta CORNER=ss_cold
 bench:
