@@ -1,13 +1,14 @@
-* lahqo cdta block bench: alpha, beta, Gm at 10 uA peak over the tail range, excess phase at 5 MHz,
-* z-node conductance, input impedance, HD3, tail headroom (design review R1), loop excess phase
-* (design review R3), supply current and x-output DC offset. One run per corner: the sign-off
-* swaps the models, the temperature and vdd.
+* cdta.sp  CDTA block bench, one corner per run
+* ---------------------------------------------------------------------------------------------
+* Every figure is read at a port or a top-level net, so the same deck runs on the schematic and
+* on the extracted OTA (whose devices are renumbered).
 *
 * Tail sinks are modelled like the DAC's: ideal I_T into a wide-swing cascoded NMOS diode (bottom
 * W=0.8 um per uA, L=2; cascode same W, L=0.5, gate vbnc), cascoded copy into the tail.
 * x outputs are held at vcm by 0 V sources (they feed low-impedance inputs at vcm).
 * Instances: xc1 (31 uA tail): p driven by an AC current, z held at vz by vz1 (iz = i(vz1));
 *            xc2 (31 uA tail): n driven; xc3/xc4/xc5 (31/14.6/81 uA tails): z driven by vz + sig.
+*            xc3's tail current is read by vt3, and ib3 can return part of its sink's current.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../cells/bias.sp
@@ -33,7 +34,7 @@ xk4 tail vbnc mt vss sky130_fd_pr__nfet_01v8 w={0.8*it/1u} l=0.5
 
 * ---- xc1: p input, supply current, offsets, gz ----
 ip1 0 p1 dc 0 ac 1
-vz1 z1 vz pwl(0 0 10u 0 10.5u -0.15 13u 0.15)
+vz1 z1 vz pwl(0 0 0.5u -0.15 3u 0.15)
 vxa1 xa1 vcm 0
 vxb1 xb1 vcm 0
 vxc1 xc1 vcm 0
@@ -42,41 +43,54 @@ vxf1 xf1 vcm 0
 xc1 p1 n1 z1 xa1 xb1 xc1 xe1 xf1 t1 vz vcm vbn vbnc vbp vbpc vdd1 0 cdta
 xs1 t1 vbnc vdd 0 tsink it=31u
 * ---- xc2: n input ----
-in2 0 n2 dc 0 ac 1
+in2 0 n2 dc 0 ac 0
 vz2 z2 vz 0
 xc2 p2 n2 z2 vcm vcm vcm vcm vcm t2 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
 xs2 t2 vbnc vdd 0 tsink it=31u
 * ---- xc3..xc5: ota, z = vz + sig ----
-vsig3 sig3 0 dc 0 ac 1 sin(0 0.07 1meg)
+vsig3 sig3 0 dc 0 ac 0 sin(0 0.07 1meg)
 vsig4 sig4 0 dc 0 sin(0 0.13 1meg)
 vsig5 sig5 0 dc 0 sin(0 0.035 1meg)
 ez3 z3 vz sig3 0 1
 ez4 z4 vz sig4 0 1
 ez5 z5 vz sig5 0 1
-vxa3 xa3 vcm 0
-vxb3 xb3 vcm 0
-vxc3 xc3 vcm 0
-vxe3 xe3 vcm 0
-vxf3 xf3 vcm 0
+vxa3 xa3 vcm3 0
+vxb3 xb3 vcm3 0
+vxc3 xc3 vcm3 0
+vxe3 xe3 vcm3 0
+vxf3 xf3 vcm3 0
 vxa4 xa4 vcm 0
+* xc3's outputs sit on a copy of vcm, and f3 returns their net current to vcm as if they were tied
+* to it. f3 is turned off for beta only: 15 uA into vcm at a steered pair moved every mirror.
+evcm3 vcm3e 0 vcm 0 1
+vsum3 vcm3 vcm3e 0
+f3 0 vcm vsum3 1
 vxa5 xa5 vcm 0
 xc3 p3 n3 z3 xa3 xb3 xc3 xe3 xf3 t3 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
 xc4 p4 n4 z4 xa4 vcm vcm vcm vcm t4 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
 xc5 p5 n5 z5 xa5 vcm vcm vcm vcm t5 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
-xs3 t3 vbnc vdd 0 tsink it=31u
+vt3 t3 ts3 0
+ib3 vdd ts3 dc 0
+xs3 ts3 vbnc vdd 0 tsink it=31u
 xs4 t4 vbnc vdd 0 tsink it=14.6u
 xs5 t5 vbnc vdd 0 tsink it=81u
 * ---- knee of the tail sinks: their drain ramps down from 0.6 V (a slow ramp in a transient: a DC
 *      sweep re-solved the whole bench, bias latch included, at every point and took most of the run) ----
-vk31 k31 0 pwl(0 0.6 1u 0.6 4u 0.05)
-vk81 k81 0 pwl(0 0.6 1u 0.6 4u 0.05)
+vk31 k31 0 pwl(0 0.6 4u 0.6 7u 0.05)
+vk81 k81 0 pwl(0 0.6 4u 0.6 7u 0.05)
 xs6 k31 vbnc vdd 0 tsink it=31u
 xs7 k81 vbnc vdd 0 tsink it=81u
+
+* ---- initial guess ----
+* The p and n inputs float on their regulated common gates. Seeding them near vcm (about vdd/2) lets
+* the operating point converge at ss_hot, where it otherwise fell back to a slow transient solve
+* before every analysis.
+.nodeset v(p1)={vdd/2} v(n1)={vdd/2} v(p2)={vdd/2} v(n2)={vdd/2} v(p3)={vdd/2} v(n3)={vdd/2}
+.nodeset v(p4)={vdd/2} v(n4)={vdd/2} v(p5)={vdd/2} v(n5)={vdd/2}
 
 .control
 set num_threads=1
 * figures are kept in shell variables (a plot's vectors vanish with the next analysis)
-save all @m.xc3.xota.xm1a.msky130_fd_pr__nfet_01v8[id] @m.xc3.xota.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xc3.xota.xm1b.msky130_fd_pr__nfet_01v8[id] @m.xc3.xota.xm2b.msky130_fd_pr__nfet_01v8[id]
 * --- DC operating point: supply current, x offsets, tail voltages, input levels ---
 op
 let t = -1e6*i(vsd1)
@@ -101,27 +115,26 @@ let t = 1000*(v(p1) - v(vcm))
 set vp_minus_vcm_mv = $&t
 let t = 1000*(v(n2) - v(vcm))
 set vn_minus_vcm_mv = $&t
-* --- AC, one excitation at a time (the bias bus couples the instances), single points 1 kHz, 5 MHz ---
+* --- AC, one excitation at a time (the bias bus couples the instances), 1 kHz to 5 MHz ---
+* ngspice gives a single point for "ac lin 2", so three are run and the middle one is unused.
 * alpha at 1 kHz; excess phase at 5 MHz (ideal 0 for p->z and for the ota, 180 for n->z); |Zin| at 5 MHz
-alter @in2[acmag] = 0
-alter @vsig3[acmag] = 0
-ac lin 1 1k 1k
-let t = abs(i(vz1))
+ac lin 3 1k 5meg
+let t = abs(i(vz1)[0])
 set alpha_p = $&t
-ac lin 1 5meg 5meg
 let t = -180/pi*cph(i(vz1))
+let t = t[2]
 set phi_p_deg = $&t
-let t = abs(v(p1))
+let t = abs(v(p1)[2])
 set zin_p_ohm = $&t
 alter @ip1[acmag] = 0
 alter @in2[acmag] = 1
-ac lin 1 1k 1k
-let t = abs(i(vz2))
+ac lin 3 1k 5meg
+let t = abs(i(vz2)[0])
 set alpha_n = $&t
-ac lin 1 5meg 5meg
 let t = -180/pi*cph(-i(vz2))
+let t = t[2]
 set phi_n_deg = $&t
-let t = abs(v(n2))
+let t = abs(v(n2)[2])
 set zin_n_ohm = $&t
 alter @in2[acmag] = 0
 alter @vsig3[acmag] = 1
@@ -143,12 +156,14 @@ let t = 2*$phi_ota_deg + $phi_n_deg + $phi_p_deg
 set loop_phase_deg = $&t
 * --- knee (1 % current drop from its value at 0.6 V) of the 31 uA and 81 uA sinks, and the z-node
 *     output conductance (largest slope over vz +- 0.15 V), from ramps in one transient ---
+* The z ramp runs first, from the operating point: run after the knee ramps, it read 0.51 uS against
+* 0.39 uS at tt, because the bias bus was still settling from them.
 * (a failed meas would keep an old value: knee31 and knee81 are set to -1 first)
 let knee31 = -1
 let knee81 = -1
-tran 5n 13u
-meas tran i31 find i(vk31) at=0.9u
-meas tran i81 find i(vk81) at=0.9u
+tran 5n 7u
+meas tran i31 find i(vk31) at=3.9u
+meas tran i81 find i(vk81) at=3.9u
 let r31 = i(vk31)/i31
 let r81 = i(vk81)/i81
 meas tran knee31 find v(k31) when r31=0.99 cross=1
@@ -157,29 +172,37 @@ meas tran knee81 find v(k81) when r81=0.99 cross=1
 set knee81_v = $&knee81
 * slope of the z current against v(z1): the capacitive part is constant on the ramp and drops out
 let gzv = 1e6*abs(deriv(i(vz1))/deriv(v(z1)))
-meas tran gz max gzv from=10.7u to=12.9u
+meas tran gz max gzv from=0.7u to=2.9u
 set gz_us = $&gz
-* --- beta: output current change over the pair's differential drain current change, +-5 mV ---
-dc vsig3 -0.005 0.005 0.005
-let dpair = @m.xc3.xota.xm1a.msky130_fd_pr__nfet_01v8[id] + @m.xc3.xota.xm2a.msky130_fd_pr__nfet_01v8[id] - @m.xc3.xota.xm1b.msky130_fd_pr__nfet_01v8[id] - @m.xc3.xota.xm2b.msky130_fd_pr__nfet_01v8[id]
-let dd = dpair[2] - dpair[0]
-let t = (i(vxa3)[2] - i(vxa3)[0])/dd
+* --- beta: output current change over the pair's differential drain current change ---
+* The drains are not ports, so each side's mirror gain is read with the pair steered wholly to that
+* side (z at vz +- 0.5 V) and ib3 returning half the sink's current: the conducting drain then runs at
+* I_T/2 as at balance, and a 1 uA step of ib3 moves it by exactly the change in i(vt3). At balance
+* the drains move by equal and opposite amounts, so beta is the mean of the two steered gains.
+alter @f3[gain] = 0
+dc ib3 15u 16u 1u vsig3 -0.5 0.5 1
+let dneg = i(vt3)[1] - i(vt3)[0]
+let dpos = i(vt3)[3] - i(vt3)[2]
+let t = ((i(vxa3)[3] - i(vxa3)[2])/dpos - (i(vxa3)[1] - i(vxa3)[0])/dneg)/2
 set beta_a = $&t
-let t = (i(vxb3)[2] - i(vxb3)[0])/dd
+let t = ((i(vxb3)[3] - i(vxb3)[2])/dpos - (i(vxb3)[1] - i(vxb3)[0])/dneg)/2
 set beta_b = $&t
-let t = -(i(vxc3)[2] - i(vxc3)[0])/dd
+let t = -((i(vxc3)[3] - i(vxc3)[2])/dpos - (i(vxc3)[1] - i(vxc3)[0])/dneg)/2
 set beta_c = $&t
-let t = (i(vxe3)[2] - i(vxe3)[0])/(2*dd)
+let t = ((i(vxe3)[3] - i(vxe3)[2])/dpos - (i(vxe3)[1] - i(vxe3)[0])/dneg)/4
 set beta_e = $&t
-let t = -(i(vxf3)[2] - i(vxf3)[0])/(2*dd)
+let t = -((i(vxf3)[3] - i(vxf3)[2])/dpos - (i(vxf3)[1] - i(vxf3)[0])/dneg)/4
 set beta_f = $&t
-* a DC sweep leaves its source at the last value: put the swept sources back
+* a DC sweep leaves its sources at the last values: put them back
+alter ib3 dc = 0
 alter vsig3 dc = 0
+alter @f3[gain] = 1
 * --- large-signal Gm: 1 MHz sine on z (on vz), amplitude iterated to a 10 uA peak fundamental at xa ---
+* Three passes: a fourth moved i1 by under 5e-5 and HD3 by under 0.001 dB at tt and ss_hot.
 set a3 = 0.07
 set a4 = 0.13
 set a5 = 0.035
-repeat 4
+repeat 3
   alter @vsig3[sin] = [ 0 $a3 1meg ]
   alter @vsig4[sin] = [ 0 $a4 1meg ]
   alter @vsig5[sin] = [ 0 $a5 1meg ]
