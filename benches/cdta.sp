@@ -60,11 +60,9 @@ vxc3 xc3 vcm3 0
 vxe3 xe3 vcm3 0
 vxf3 xf3 vcm3 0
 vxa4 xa4 vcm 0
-* xc3's outputs sit on a copy of vcm, and f3 returns their net current to vcm as if they were tied
-* to it. f3 is turned off for beta only: 15 uA into vcm at a steered pair moved every mirror.
-evcm3 vcm3e 0 vcm 0 1
-vsum3 vcm3 vcm3e 0
-f3 0 vcm vsum3 1
+* xc3's outputs return to a copy of vcm. Into vcm itself, their net current (15 uA at a steered pair,
+* 70 uA peak in the Gm transient) moved the bias cell's vcm and every mirror with it.
+evcm3 vcm3 0 vcm 0 1
 vxa5 xa5 vcm 0
 xc3 p3 n3 z3 xa3 xb3 xc3 xe3 xf3 t3 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
 xc4 p4 n4 z4 xa4 vcm vcm vcm vcm t4 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
@@ -156,8 +154,8 @@ let t = 2*$phi_ota_deg + $phi_n_deg + $phi_p_deg
 set loop_phase_deg = $&t
 * --- knee (1 % current drop from its value at 0.6 V) of the 31 uA and 81 uA sinks, and the z-node
 *     output conductance (largest slope over vz +- 0.15 V), from ramps in one transient ---
-* The z ramp runs first, from the operating point: run after the knee ramps, it read 0.51 uS against
-* 0.39 uS at tt, because the bias bus was still settling from them.
+* The z ramp runs first, from the operating point, to keep the knee ramps' kick on the bias bus out
+* of it. Note that gz is the peak of a ratio of derivatives and moves with the time steps.
 * (a failed meas would keep an old value: knee31 and knee81 are set to -1 first)
 let knee31 = -1
 let knee81 = -1
@@ -179,7 +177,6 @@ set gz_us = $&gz
 * side (z at vz +- 0.5 V) and ib3 returning half the sink's current: the conducting drain then runs at
 * I_T/2 as at balance, and a 1 uA step of ib3 moves it by exactly the change in i(vt3). At balance
 * the drains move by equal and opposite amounts, so beta is the mean of the two steered gains.
-alter @f3[gain] = 0
 dc ib3 15u 16u 1u vsig3 -0.5 0.5 1
 let dneg = i(vt3)[1] - i(vt3)[0]
 let dpos = i(vt3)[3] - i(vt3)[2]
@@ -196,7 +193,6 @@ set beta_f = $&t
 * a DC sweep leaves its sources at the last values: put them back
 alter ib3 dc = 0
 alter vsig3 dc = 0
-alter @f3[gain] = 1
 * --- large-signal Gm: 1 MHz sine on z (on vz), amplitude iterated to a 10 uA peak fundamental at xa ---
 * Three passes: a fourth moved i1 by under 5e-5 and HD3 by under 0.001 dB at tt and ss_hot.
 set a3 = 0.07
