@@ -221,11 +221,12 @@ xcpu cdr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xcpd vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vcm to vss when en is low: the restart begins from a known state
 xcdc vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58 m=6  $ MOS decoupling 6 x 1000 um2 ~ 8.5 pF each: dominant pole and the 5 MHz hold
 *
-* --- rdy, self-timed. Seven checks, all high before rdy may rise:
+* --- rdy, self-timed. Eight checks, all high before rdy may rise:
 *     c       a replica tail unit (vbn, vbnc) mirrored against 80 % of a unit taken straight from
 *             the bench reference (always valid): the tail mirrors carry about 90 %;
 *     okz/oyz vz within vzi +-56 mV, okk/oyk vzk within vzi + 30 mV +-56 mV, okh vzh > vzi - 56 mV,
 *             okc vcm > vr - 51 mV (vzh and vcm rise from below, so one side suffices);
+*     okv     the check pairs have their headroom (vdd above 1.58 to 1.62 V);
 *     then a timer (a unit current into xtc, ~0.1 us).
 *     Each window is the n Ut ln 3 of a pair with three units on one side and one on the other.
 *     Every window is at least 6 sigma of the offset it sees (the follower's and the check pair's
@@ -233,7 +234,8 @@ xcdc vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.5
 *     against vzi, vcm -0.6 +-4.4 mV against vr (benches/bias.sp); check-pair trip points -55.7
 *     +-3.6 mV (4 um pairs) and -51.1 +-2.5 mV (8 um pairs) in a DC sweep of the pair alone. The
 *     first release's windows were about +-4 mV, and in some samples rdy never rose.
-*     A set-reset latch (reset by en low, at once) holds rdy; rdy disarms the checks (no current after). ---
+*     A set-reset latch (reset by en low or by the supply detector, at once) holds rdy; rdy disarms
+*     the checks (no current after). ---
 xar1 arm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ arm = NOR(enb, rdy): checks on only while en high and rdy low
 xar2 arm rdy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down
 xar3 an1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
@@ -346,21 +348,39 @@ xqhl2 qha qhb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xqhpu qha arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qha high (check failed) once disarmed
 xqhi1 okh qha vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xqhi2 okh qha vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
-* allb = NAND(okt, okz, oyz, okk, oyk, okc, okh): low when every check passes
-xn60 allb okt n6a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
-xn61 n6a okz n6b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
-xn62 n6b oyz n6c vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
-xn63 n6c okk n6d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
-xn64 n6d oyk n6e vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND6 series stack
-xn65 n6e okc n6f vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND7 series stack
-xn66 n6f okh vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND7 series stack
-xn6p0 allb okt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
-xn6p1 allb okz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
-xn6p2 allb oyz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
-xn6p3 allb okk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
-xn6p4 allb oyk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
-xn6p5 allb okc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND6 pull-up
-xn6p6 allb okh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND7 pull-up
+* okv: headroom of the check pairs. On a low supply a pair's diode side runs out of V_DS and a check
+* above can pass falsely (okz passed with vz 100 mV low below vdd = 1.52 to 1.56 V). This pair has both
+* gates at vzi and a 2x mirror, so qv is high only while its diode side conducts, and it fails rather
+* than passes when starved. Its diode side carries what the okk pair's vzi side carries with vzk low
+* (5 uA in a W = 7.2 device, the highest source), so okv fails before any check is fooled.
+xqvt qvt vbn qvk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ tail 10 uA: 5 uA on each side
+xqvk qvk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off, no kick into vzi)
+xqva qva vzi qvt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ diode side, as xqkb
+xqvb qv vzi qvt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ output side, as xqkb
+xqvl1 qva qva vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode, as xqkl1
+xqvl2 qv qva vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ mirror output x2: qv high with a 2 : 1 margin while the diode side conducts
+xqvpu qv arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qv high once disarmed (the other checks fail then); a pull-down drew 83 uA through the pair and mirror
+xqvi1 qvb qv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
+xqvi2 qvb qv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+xqvi3 okv qvb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter: okv high when qv is high
+xqvi4 okv qvb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+* allb = NAND(okt, okz, oyz, okk, oyk, okc, okh, okv): low when every check passes
+xn60 allb okt n6a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND8 series stack
+xn61 n6a okz n6b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND8 series stack
+xn62 n6b oyz n6c vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND8 series stack
+xn63 n6c okk n6d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND8 series stack
+xn64 n6d oyk n6e vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND8 series stack
+xn65 n6e okc n6f vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND8 series stack
+xn66 n6f okh n6g vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND8 series stack
+xn67 n6g okv vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND8 series stack, as the others
+xn6p0 allb okt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND8 pull-up
+xn6p1 allb okz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND8 pull-up
+xn6p2 allb oyz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND8 pull-up
+xn6p3 allb okk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND8 pull-up
+xn6p4 allb oyk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND8 pull-up
+xn6p5 allb okc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND8 pull-up
+xn6p6 allb okh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND8 pull-up
+xn6p7 allb okv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND8 pull-up, as the others
 * timer: while allb is low a PMOS unit charges ct; allb high (a check lost) empties it at once
 xts ts vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit ~2.5 uA
 xtsw tc allb ts vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ charge switch, on while allb is low
@@ -370,13 +390,24 @@ xt1n tcb tc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xt1p tcb tc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
 xt2n set tcb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter: set high when the timer has run
 xt2p set tcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
-* latch: rdy = NOR(enb, qb), qb = NOR(set, rdy); en low resets it at once
+* supply detector: det rises once vdd is above 1.36 to 1.45 V (the four corners). Below it por holds
+* the latch reset, because the latch powers up in either state (it came up set at vdd = 0.2 V).
+xpu1 pu1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pull-up 1 of 3, gate near vss: three L = 2 against the sink set the trip
+xpu2 pu2 enb pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pull-up 2 of 3 (L = 2 each: the W = 0.42 long bins are bad at ss)
+xpu3 det enb pu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pull-up 3 of 3; off with en low, so no current flows then
+xpds det iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sink 0.6 uA from the reference diode: Vtn below |Vtp|, so it wins at low vdd
+xpi1 por det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter, minimum
+xpi2 por det vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter, minimum
+*
+* latch: rdy = NOR(enb, qb, por), qb = NOR(set, rdy); en low or por resets it at once
 xl1a qb set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR(set, rdy) pull-down
 xl1b qb rdy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down
 xl1c ql1 set vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
 xl1d qb rdy ql1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
-xo1p on1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR(enb, qb) pull-up, series
+xo0p on0 por vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR(enb, qb, por) pull-up, series, as the other two
+xo1p on1 enb on0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
 xo2p rdy qb on1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
 xo1n rdy enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down: rdy low at once with en
 xo2n rdy qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down
+xo3n rdy por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down, minimum as the other two
 .ends bias

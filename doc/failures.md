@@ -35,9 +35,14 @@ block. Figures name the bench that showed them.
   with the nodes held).
 - **The vz replica's shunt loop had loop gain above one up to 10 GHz.** Fix: 0.5 pF from y to s;
   a capacitor from y to vss instead delayed the start and sent vzi to 1.7 V at ss_cold.
-- **rdy rises with the supply when en is tied high** (bench ramp at tt, open). The rdy latch has
-  no power-on reset, so it came up set at vdd = 0.2 V and released the nodes at 8.6 us, with vz at
-  0.44 V; the loop then fell into the large state. Fix to make: a power-on reset of the latch.
+- **rdy rose with the supply when en was tied high** (bench ramp). The rdy latch had no power-on
+  reset and came up set at vdd = 0.2 V, so the held nodes were released before vz was valid. A
+  reset alone was not enough, because the check pairs pass falsely on a low supply: its diode
+  side runs out of V_DS, the mirror gives nothing and the output reads as a pass (okz passed with
+  vz 100 mV low below vdd = 1.52 to 1.56 V). Fix: a supply detector (trip 1.36 to 1.45 V) holds the
+  latch reset, and a check of the pairs' own headroom (okv, which fails when starved) holds allb
+  high below 1.58 to 1.62 V. rdy now rises at vdd = 1.59 V at tt and 1.66 V at ss_cold, with vz
+  within the okz window.
 
 ## dac
 
