@@ -128,7 +128,11 @@ xrzs4 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 *     the ~4 uA that the held node 2 draws between rdy and rel would move vz with it, and vz
 *     moving feeds OTA2, CDU3 and node 2 again (a positive loop of gain near one). The pair at
 *     L = 2 and a wide PMOS mirror keep the offset from the single stage's unequal drain voltages
-*     to -3.5 mV at tt and -6 mV at ss_cold (-9.6 and -23 mV with L = 1 and a W = 8 L = 2 mirror). ---
+*     to -3.5 mV at tt and -6 mV at ss_cold (-9.6 and -23 mV with L = 1 and a W = 8 L = 2 mirror).
+*     ak takes vz, not vzi, as its input: at ss_hot vz still lags vzi by 30 mV when rdy rises,
+*     and node 1 held 72 mV above vz put a 24 uA spike on io2 as the tails came in (phase bench);
+*     from vz the spike is 16 uA. The hold current cannot reach vz through a gate. ah stays on
+*     vzi, because from vz it held rdy back to 1.41 us at ss_hot. ---
 xazg azta bstb azt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid)
 xazt azt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ tail 4 x unit 10 uA: slew and gm for the 41 pF
 xaza vz vz azta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, feedback side, drain at the output; weak inversion
@@ -177,12 +181,12 @@ xazd13 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 p
 xazd14 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xazd15 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xazd16 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* --- ak buffer: as az, input device 1.8x wider: vzk = vzi + ~30 mV (the start kick); its load is
+* --- ak buffer: as az, input device 1.8x wider: vzk = vz + ~30 mV (the start kick); its load is
 *     node 1 (4.6 pF, near-zero DC: gm1 and gm2 kick currents cancel) until rel, and xakcc after ---
 xakg akta bstb akt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid): the output is not pulled toward a false vzi
 xakt akt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ tail 4 x unit 10 uA: loop gain above one with node 1 held and the tails closed
 xaka vzk vzk akta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, feedback side, drain at the output
-xakb akda vzi akta vss sky130_fd_pr__nfet_01v8 w=14.4 l=2 ad=4.176 as=4.176 pd=29.38 ps=29.38  $ pair, input side 1.8x wider: the kick
+xakb akda vz akta vss sky130_fd_pr__nfet_01v8 w=14.4 l=2 ad=4.176 as=4.176 pd=29.38 ps=29.38  $ pair, input side 1.8x wider: the kick
 xakla akda akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror diode 2.5 uA
 xaklb vzk akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror output, drives vzk
 * With node 1 released, vzk carries only its own junctions; 0.5 pF keeps the loop's crossing

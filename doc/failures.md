@@ -44,6 +44,12 @@ block. Figures name the bench that showed them.
   high below 1.58 to 1.62 V. rdy now rises at vdd = 1.59 V at tt and 1.66 V at ss_cold, with vz
   within the okz window.
 
+- **A 24 uA spike on io2 as the tails came in at ss_hot** (phase bench; the start-time figure
+  read it as t90 = 1.3 us). vz still lagged vzi by 30 mV when rdy rose, and the kick follower
+  built vzk from vzi, so node 1 was held 72 mV above vz, not 30. Fix: the kick follower takes vz
+  as its input; the spike fell to 16 uA and rdy kept its time. The node-2 follower stays on vzi,
+  because from vz it held rdy back to 1.41 us at ss_hot.
+
 ## dac
 
 - **The DAC seemed not to settle at the ss corners** (false 4 % jumps in the source current of
