@@ -146,9 +146,66 @@ def probe_name(loop):
     return f"stb_{loop.device}_{loop.terminal}"
 
 
-def insert_probes(text, loops):
-    """The netlist with a dormant probe pair at every loop's break, inside its cell's definition."""
+def sizes(words):
+    """w and l of a device line, as numbers where they are numbers."""
+    found = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    try:
+        return tuple(round(float(found[key]), 6) for key in ("w", "l"))
+    except (KeyError, ValueError):
+        return (found.get("w"), found.get("l"))
+
+
+def gate_signature(words):
+    """What identifies a device in an extraction, which renames it: model, gate, the drain and
+    source as a pair (either way round), w and l."""
+    return (words[5].lower(), words[2].lower(), frozenset((words[1].lower(), words[3].lower())), *sizes(words))
+
+
+def schematic_line(cell, device, schematic):
+    """The device's line in its cell's schematic text."""
+    inside = False
+    for line in schematic.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == cell
+        elif head == ".ends":
+            inside = False
+        elif inside and head == device:
+            return words
+    return None
+
+
+def insert_probes(text, loops, schematic=None):
+    """The netlist with a dormant probe pair at every loop's break, inside its cell's definition.
+
+    A drawn cell's extraction renames its devices, so a gate break that finds no device by name
+    takes every device of the cell whose model, gate, drain-source pair, w and l equal those of
+    the named device in the schematic (schematic: a function from a cell's name to its text)."""
     wanted = {(loop.cell.lower(), loop.device.lower(), loop.terminal) for loop in loops}
+    by_name = set()
+    cell = None
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1:
+            cell = words[1].lower()
+        elif head == ".ends":
+            cell = None
+        elif any((cell, head) == key[:2] for key in wanted):
+            by_name.add((cell, head))
+
+    signatures = {}
+    for key in wanted:
+        if key[:2] in by_name or schematic is None:
+            continue
+        if key[2] != "g":
+            raise ValueError(f"device {key[1]} of cell {key[0]} is not in the netlist, and only a gate can be found by its nets")
+        words = schematic_line(key[0], key[1], schematic(key[0]))
+        if words is None or len(words) < 6:
+            raise ValueError(f"device {key[1]} is in neither the netlist nor the schematic of cell {key[0]}")
+        signatures[key] = gate_signature(words)
+
     found = set()
     pending = []
     cell = None
@@ -163,24 +220,32 @@ def insert_probes(text, loops):
             pending, cell = [], None
         else:
             for key in wanted:
-                if (cell, head) != key[:2]:
+                if key in signatures:
+                    if cell != key[0] or len(words) < 6 or gate_signature(words) != signatures[key]:
+                        continue
+                elif (cell, head) != key[:2]:
                     continue
-                if key in found:
+                elif key in found:
                     raise ValueError(f"device {key[1]} appears twice in cell {key[0]}")
                 index = TERMINALS[key[2]]
                 if len(words) <= index + 1:
                     raise ValueError(f"device {key[1]} in cell {key[0]} has too few terminals on its line")
-                node = words[index]
                 probe = f"stb_{key[1]}_{key[2]}"
+                if key not in found:
+                    node = words[index]
+                    pending += [f"v{probe} {probe} {node} dc 0 ac 0", f"i{probe} 0 {node} dc 0 ac 0"]
                 words[index] = probe
                 line = " ".join(words)
-                pending += [f"v{probe} {probe} {node} dc 0 ac 0", f"i{probe} 0 {node} dc 0 ac 0"]
                 found.add(key)
         out.append(line)
     missing = wanted - found
     if missing:
         raise ValueError("no device to probe: " + ", ".join(f"{c}.{d}" for c, d, _ in sorted(missing)))
     return "\n".join(out) + "\n"
+
+
+def schematic_of(cell):
+    return (ROOT / "cells" / f"{cell}.sp").read_text()
 
 
 def top_levels():
@@ -282,7 +347,7 @@ def main():
         if unknown:
             sys.exit(f"stability.py: no loop named {', '.join(unknown)}")
         LOOPS[:] = [loop for loop in LOOPS if loop.name in names]
-    text = insert_probes(Path(env("SIGNOFF_NETLIST")).read_text() + top_levels(), LOOPS)
+    text = insert_probes(Path(env("SIGNOFF_NETLIST")).read_text() + top_levels(), LOOPS, schematic_of)
     netlist = folder / "probed.spice"
     netlist.write_text(force_rdy(text))
 

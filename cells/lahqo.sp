@@ -67,9 +67,11 @@ xh2p node2 rel vzh vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24
 * Node DC servos. Node 2's (sensing v2, into node 1 through CDU1's n) runs near w0/200 and costs
 * no quadrature; its +-12.5 uA covers the largest node-1 error of the offset bench's 40 samples
 * (11.4 uA). Node 1's (sensing v1, into node 2 through CDU3's n) runs near w0/600, where its
-* quadrature cost is about 0.1 deg, with +-7.5 uA against 5.9 uA at most.
+* quadrature cost is about 0.1 deg, with +-7.5 uA against 5.9 uA at most. At ltail = 20 and
+* wcap = 58 it crossed at w0/1000 and the node DC still moved at the end of the phase bench's
+* record: 1 of 10 mismatch samples settled there, 4 of the same 10 at ltail = 12 and wcap = 40.
 xsva node2 vz sv1 rel relb vz vbn vdd vss servo ltail=12 wcap=32 ntail=5
-xsvb vz node1 sv3 rel relb vz vbn vdd vss servo ltail=20 wcap=58 ntail=3
+xsvb vz node1 sv3 rel relb vz vbn vdd vss servo ltail=12 wcap=40 ntail=3
 * Wire loads between the blocks, until the top is drawn: route length estimates at 0.1 fF/um
 * (met1 0.14 um wide: 25.8 aF/um2 and 40.6 aF/um of fringe to substrate, Magic's sky130A rules,
 * plus a margin for neighbours), on a floorplan of about 300 x 250 um with the bias cell on one side.

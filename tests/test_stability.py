@@ -151,3 +151,18 @@ def test_probe_inserted_and_missing_device_fails():
     assert text.index("vstb_xin_g") < text.index(".ends amp")
     with pytest.raises(ValueError):
         stability.insert_probes(netlist, [loop._replace(device="xnone")])
+
+
+def test_probe_found_by_nets_in_an_extraction():
+    schematic = (HERE / "cases" / "stability_cell.sp").read_text()
+    extracted = (HERE / "cases" / "stability_extracted.sp").read_text()
+    loop = stability.Loop("amp", "run", "amp", "xin", "g", "xdut")
+    text = stability.insert_probes(extracted, [loop], lambda cell: schematic)
+    assert "X1 tail stb_xin_g out vss" in text
+    assert "X2 out fb tail vss" in text
+    assert "X0 tail in dref vss" in text
+    assert text.count("vstb_xin_g stb_xin_g fb dc 0 ac 0") == 1
+    with pytest.raises(ValueError):
+        stability.insert_probes(extracted, [loop._replace(device="xnone")], lambda cell: schematic)
+    with pytest.raises(ValueError):
+        stability.insert_probes(extracted, [loop._replace(terminal="d")], lambda cell: schematic)

@@ -109,6 +109,16 @@ block. Figures name the bench that showed them.
   with the wire loads on pk_p and pk_n). A Miller cap of 130 fF gave 53 deg but read the rectifier
   3.3 % low, and 100 fF gave 42 deg and 3.1 %; both miss a row, so the 75 fF stays and the row is
   pending.
+- **A DC-rejecting rectifier did not beat the plain one in the oscillator** (phase bench, tt, 20
+  mismatch samples each, run on branch h1 and not merged). Each half got a servo (about 0.26 MHz)
+  that moved the pin's bias fingers until the pin's DC was carried by the bias. The block bench
+  read within 0.3 % with +-7 uA of DC, and in the oscillator no sample died with the loop at its
+  floor, as three of the plain detector's did. But both gave a figure in 10 of 20 samples: with
+  the servo six samples fell into the large state (60 to 90 uA within 1.5 us of the release,
+  delta at its floor) against three, and the settled amplitude spread lower (16.7 to 20.7 uA).
+  Slowing the servo to 40 kHz changed seven of ten outcomes not at all and raised the start
+  overshoot. In samples where the loop was locked io1 still drifted 10 % as the node DCs
+  settled, so part of the drift lies outside the detector. Not fixed: the plain rectifier stays.
 
 ## cdta
 
