@@ -119,6 +119,14 @@ block. Figures name the bench that showed them.
   Slowing the servo to 40 kHz changed seven of ten outcomes not at all and raised the start
   overshoot. In samples where the loop was locked io1 still drifted 10 % as the node DCs
   settled, so part of the drift lies outside the detector. Not fixed: the plain rectifier stays.
+- **A nulling resistor in series with the rectifier input's Miller cap gave erratic margins**
+  (bench stability, rectifier loops alone, third attempt at loop_stability). Without it the loops
+  had 31.5 deg at ff_cold, 37.8 at tt, 40.1 at ss_cold and 42.9 at ss_hot. An NMOS in triode
+  (gate at vdd) of W = 0.42 L = 1 um gave 44.3, 59.2, 58.3 and 73.5 deg; L = 1.2 um gave 46.4,
+  61.9, 6.3 and 71.1; L = 1.5 um 49.1, 64.3, 16.9 and 24.6; W = 0.84 L = 1 um 38.0, 48.8, 61.2
+  and 59.9. The triode resistance moves about five times between ff_cold and ss_cold, and at the
+  slow corners the loop crossed near 100 MHz, where the resistor had already cut the cap off. Not
+  kept: a nulling resistor that tracks 1/gm of m1 is the next candidate.
 
 ## cdta
 
