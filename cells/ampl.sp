@@ -44,106 +44,20 @@ xhp ipk_p qd vint vgk en enb vcm vbn vbnc vbp vbpc vdd vss ampl_hw
 xhn ipk_n qd vint vgk en enb vcm vbn vbnc vbp vbpc vdd vss ampl_hw
 * qd: PMOS diode of 16 equal fingers for the mn copies of both halves (0..2.5 uA), 1/16 into vint
 xsq sq enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch
-xq1 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 1 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq2 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 2 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq3 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 3 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq4 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 4 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq5 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 5 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq6 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 6 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq7 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 7 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq8 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 8 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq9 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 9 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq10 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 10 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq11 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 11 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq12 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 12 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq13 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 13 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq14 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 14 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq15 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 15 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xq16 qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 16 of 16, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
+xq qd qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ diode 16 fingers, qd high at ss_cold; W = 8 L = 4 was too slow a node for the loop
 xqo vint qd sq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger: 1/16 into vint
 * vgk: replica of mn (16 fingers) under mk (16 fingers) fed by one vbp unit (about 2.5 uA):
 * ~0.16 uA a finger, so mn and mk carry Iq ~ 0.16 uA at s = 0, at n's own level. Iq sets the
 * standing term (+2 %); 0.1 uA halved it but slowed n at the crossings: -3 % at 9 MHz, ss_cold
 xsg sg enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable switch
 xpg vgk vbp sg vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, 2.5 uA (Iq accuracy is not critical)
-xrk1 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 1 of 16
-xrk2 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 2 of 16
-xrk3 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 3 of 16
-xrk4 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 4 of 16
-xrk5 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 5 of 16
-xrk6 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 6 of 16
-xrk7 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 7 of 16
-xrk8 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 8 of 16
-xrk9 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 9 of 16
-xrk10 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 10 of 16
-xrk11 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 11 of 16
-xrk12 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 12 of 16
-xrk13 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 13 of 16
-xrk14 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 14 of 16
-xrk15 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 15 of 16
-xrk16 vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mk, finger 16 of 16
-xrd1 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 1 of 16
-xrd2 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 2 of 16
-xrd3 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 3 of 16
-xrd4 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 4 of 16
-xrd5 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 5 of 16
-xrd6 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 6 of 16
-xrd7 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 7 of 16
-xrd8 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 8 of 16
-xrd9 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 9 of 16
-xrd10 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 10 of 16
-xrd11 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 11 of 16
-xrd12 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 12 of 16
-xrd13 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 13 of 16
-xrd14 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 14 of 16
-xrd15 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 15 of 16
-xrd16 nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of mn, finger 16 of 16
+xrk vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16  $ replica of mk, 16 fingers
+xrd nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ replica of mn, 16 fingers
 xgoff vgk enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vgk low when disabled
 * --- reference: 10 uA * (7/11) / 32 = 0.1989 uA, from equal fingers only
-xpr1 iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, finger 1 of 11
-xpr2 iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, finger 2 of 11
-xpr3 iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, finger 3 of 11
-xpr4 iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, finger 4 of 11
-xpr5 iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, finger 5 of 11
-xpr6 iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, finger 6 of 11
-xpr7 iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, finger 7 of 11
-xpr8 iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, finger 8 of 11
-xpr9 iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, finger 9 of 11
-xpr10 iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, finger 10 of 11
-xpr11 iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, finger 11 of 11
+xpr iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11  $ 10 uA diode, 11 fingers
 xpr0 g1 iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger: 0.909 uA
-xmt1 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 1 of 32 (28 nA each)
-xmt2 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 2 of 32 (28 nA each)
-xmt3 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 3 of 32 (28 nA each)
-xmt4 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 4 of 32 (28 nA each)
-xmt5 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 5 of 32 (28 nA each)
-xmt6 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 6 of 32 (28 nA each)
-xmt7 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 7 of 32 (28 nA each)
-xmt8 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 8 of 32 (28 nA each)
-xmt9 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 9 of 32 (28 nA each)
-xmt10 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 10 of 32 (28 nA each)
-xmt11 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 11 of 32 (28 nA each)
-xmt12 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 12 of 32 (28 nA each)
-xmt13 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 13 of 32 (28 nA each)
-xmt14 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 14 of 32 (28 nA each)
-xmt15 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 15 of 32 (28 nA each)
-xmt16 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 16 of 32 (28 nA each)
-xmt17 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 17 of 32 (28 nA each)
-xmt18 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 18 of 32 (28 nA each)
-xmt19 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 19 of 32 (28 nA each)
-xmt20 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 20 of 32 (28 nA each)
-xmt21 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 21 of 32 (28 nA each)
-xmt22 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 22 of 32 (28 nA each)
-xmt23 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 23 of 32 (28 nA each)
-xmt24 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 24 of 32 (28 nA each)
-xmt25 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 25 of 32 (28 nA each)
-xmt26 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 26 of 32 (28 nA each)
-xmt27 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 27 of 32 (28 nA each)
-xmt28 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 28 of 32 (28 nA each)
-xmt29 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 29 of 32 (28 nA each)
-xmt30 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 30 of 32 (28 nA each)
-xmt31 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 31 of 32 (28 nA each)
-xmt32 g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target diode finger 32 of 32 (28 nA each)
+xmt g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32  $ target diode 32 fingers (28 nA each)
 xmtc g1 vbnc g1s vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ cascode of the target diode (4.5x the copy cascode, as the currents)
 xmo1 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target copy finger 1 of 7: 0.1989 uA in all
 xmo2 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target copy finger 2 of 7: 0.1989 uA in all
@@ -154,9 +68,7 @@ xmo6 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmo7 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target copy finger 7 of 7: 0.1989 uA in all
 xmoc y vbnc ys vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode of the copy: its fingers see the diode fingers Vds (weak-inversion DIBL gave +7 %)
 xmr vint rn y vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp device, in series above the target (min of the two)
-xprp1 d0 iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ preset current finger 1 of 3 (0.909 uA each): charges xcr before rdy
-xprp2 d0 iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ preset current finger 2 of 3 (0.909 uA each): charges xcr before rdy
-xprp3 d0 iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ preset current finger 3 of 3 (0.909 uA each): charges xcr before rdy
+xprp d0 iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ preset current 3 fingers (0.909 uA each): charges xcr before rdy
 xmd0 d0 d0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ replica of xmr at 2.7 uA: preset 11 to 15 % of target (narrow xmr: W set by simulation)
 xmrs rn rdyb d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ preset switch (before rdy)
 xpc1 pc1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp charge current, ~50 nA from vbp
@@ -177,13 +89,9 @@ xpe e ita se vdd sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=
 xme e e vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail reference diode
 xmtl ts e vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ steering tail 0.075 I_T
 xqa dn vint ts vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ steering pair, weak inversion at all codes
-xqb1 vdd vcm ts vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side, half 1
-xqb2 vdd vcm ts vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side, half 2 (y = 1/3 at vint = vcm)
+xqb vdd vcm ts vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ reference side, two halves
 xmd dn dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dn diode (0.2..0.275 I_T)
-xo1 itail1 dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output 1 of 4 (itail1 = 4 dn)
-xo2 itail1 dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output 2 of 4
-xo3 itail1 dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output 3 of 4
-xo4 itail1 dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output 4 of 4
+xo itail1 dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4  $ 4 outputs (itail1 = 4 dn)
 xdo dn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output off when disabled
 xeo e enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail off when disabled
 * --- large-state clamp: tail 1 off while vint sits past the top of its range
@@ -202,22 +110,10 @@ xkc5 dn kill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * it through its own diode qk, half through the shared diode qd.
 .subckt ampl_hw iin qd vint vgk en enb vcm vbn vbnc vbp vbpc vdd vss
 xsb sb enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ enable switch
-xpb1 pb vbp sb vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ib finger 1 of 4 (equal W: kit W-scaling is poor)
-xpb2 pb vbp sb vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ib finger 2 of 4 (equal W: kit W-scaling is poor)
-xpb3 pb vbp sb vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ib finger 3 of 4 (equal W: kit W-scaling is poor)
-xpb4 pb vbp sb vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ib finger 4 of 4 (equal W: kit W-scaling is poor)
-xpbc1 iin vbpc pb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode finger 1 of 4
-xpbc2 iin vbpc pb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode finger 2 of 4
-xpbc3 iin vbpc pb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode finger 3 of 4
-xpbc4 iin vbpc pb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode finger 4 of 4
-xm11 x g vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ m1 finger 1 of 4: takes Ib + i (4.8..24.8 uA)
-xm12 x g vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ m1 finger 2 of 4: takes Ib + i (4.8..24.8 uA)
-xm13 x g vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ m1 finger 3 of 4: takes Ib + i (4.8..24.8 uA)
-xm14 x g vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ m1 finger 4 of 4: takes Ib + i (4.8..24.8 uA)
-xm1k1 iin vbnc x vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ m1 cascode finger 1 of 4 (vbnc): m1 and its copy see the same Vds
-xm1k2 iin vbnc x vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ m1 cascode finger 2 of 4 (vbnc): m1 and its copy see the same Vds
-xm1k3 iin vbnc x vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ m1 cascode finger 3 of 4 (vbnc): m1 and its copy see the same Vds
-xm1k4 iin vbnc x vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ m1 cascode finger 4 of 4 (vbnc): m1 and its copy see the same Vds
+xpb pb vbp sb vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4  $ Ib 4 fingers (equal W: kit W-scaling is poor)
+xpbc iin vbpc pb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4  $ cascode 4 fingers
+xm x g vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4  $ m1 4 fingers: takes Ib + i (4.8..24.8 uA)
+xm1k iin vbnc x vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4  $ m1 cascode 4 fingers (vbnc): m1 and its copy see the same Vds
 xa1 da iin ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ amplifier pair, weak inversion
 xa2 g vcm ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xa1
 xsl sl enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch of the load
@@ -240,21 +136,6 @@ xmk qk vgk n vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=1
 * qk: mk's own PMOS diode (a shared one sat 0.2 V below the other half's n at ss_cold, and mk
 * conducted backwards); 1/16 into vint
 xsk sk enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch
-xk1 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 1 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk2 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 2 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk3 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 3 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk4 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 4 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk5 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 5 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk6 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 6 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk7 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 7 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk8 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 8 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk9 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 9 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk10 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 10 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk11 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 11 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk12 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 12 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk13 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 13 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk14 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 14 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk15 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 15 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
-xk16 qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode finger 16 of 16, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
+xk qk qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ diode 16 fingers, qk above n at ss_cold; W = 8 L = 4 was too slow a node for the loop
 xko vint qk sk vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger: 1/16 into vint
 .ends ampl_hw

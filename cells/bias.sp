@@ -22,23 +22,14 @@ xie1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 *
 * --- reference: the bench's 10 uA into four unit diodes (each nfet W=2 L=2 at 2.5 uA = the vbn law).
 *     Always on: the bench keeps pushing iref while en is low. ---
-xr1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit diode, separate instance for matching
-xr2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit diode, separate instance for matching
-xr3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit diode, separate instance for matching
-xr4 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit diode, separate instance for matching
+xr iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ unit diodes, m copies of the unit (the kit's W-scaling is poor)
 xsn vbn en iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pass to the vbn bus; on with en high (vbn < 0.8 V, Vgs >= 0.9 V)
 xpn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbn to vss when en is low
 *
 * --- vbp: four pfet W=4 L=2 diodes at 10 uA (4 x 2.5 uA, the unit law), sunk by four unit nfets;
 *     10 uA and the slew boost below let the vbp bus (9.2 pF of PMOS gates) settle within the rdy budget. ---
-xbp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit diode, 2.5 uA each
-xbps1 vbpk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink on the reference diode (valid before vbn is charged), uncascoded
-xbp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit diode, 2.5 uA each
-xbps2 vbpk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink on the reference diode (valid before vbn is charged), uncascoded
-xbp3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit diode, 2.5 uA each
-xbps3 vbpk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink on the reference diode (valid before vbn is charged), uncascoded
-xbp4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit diode, 2.5 uA each
-xbps4 vbpk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink on the reference diode (valid before vbn is charged), uncascoded
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ PMOS unit diode, 2.5 uA each
+xbps vbpk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ unit sink on the reference diode (valid before vbn is charged), uncascoded
 xbpk vbp en vbpk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch: the vbp sinks off when en is low
 xpp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbp to vdd when en is low
 * slew boost (start-up: 9.2 pF of PMOS gates on the bus): 12 more unit sinks (30 uA) pull vbp down
@@ -52,18 +43,7 @@ xbe3 bn1 pk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd
 xbe4 bst armb bn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
 xbe5 bstb bst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bstb inverter: the vz, vzk buffers wait for vbp (their input vzi is not valid before)
 xbe6 bstb bst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bstb inverter
-xbbs1 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 1 of 12: boost 30 uA
-xbbs2 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 2 of 12: boost 30 uA
-xbbs3 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 3 of 12: boost 30 uA
-xbbs4 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 4 of 12: boost 30 uA
-xbbs5 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 5 of 12: boost 30 uA
-xbbs6 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 6 of 12: boost 30 uA
-xbbs7 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 7 of 12: boost 30 uA
-xbbs8 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 8 of 12: boost 30 uA
-xbbs9 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 9 of 12: boost 30 uA
-xbbs10 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 10 of 12: boost 30 uA
-xbbs11 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 11 of 12: boost 30 uA
-xbbs12 vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 12 of 12: boost 30 uA
+xbbs vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12  $ 12 unit sinks: boost 30 uA
 xbbk vbp bst vbbk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ boost switch
 *
 * --- vbpc: bus law, pfet W=0.84 L=2 diode at 2.5 uA (holds the PMOS unit's |V_DS| near 0.2 V) ---
@@ -74,14 +54,8 @@ xppc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 *
 * --- vbnc: bus law, nfet W=0.42 L=2 diode at 2.5 uA (holds the NMOS unit's V_DS near 0.18 V); four
 *     diode-source pairs (10 uA): 2.9 pF of cascode gates charge in ~0.3 us ---
-xbnc1 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ narrow diode at 2.5 uA: Vgs above the cascode's by the unit's V_DS
-xbncs1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit source 2.5 uA
-xbnc2 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ narrow diode at 2.5 uA: Vgs above the cascode's by the unit's V_DS
-xbncs2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit source 2.5 uA
-xbnc3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ narrow diode at 2.5 uA: Vgs above the cascode's by the unit's V_DS
-xbncs3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit source 2.5 uA
-xbnc4 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ narrow diode at 2.5 uA: Vgs above the cascode's by the unit's V_DS
-xbncs4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit source 2.5 uA
+xbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4  $ narrow diode at 2.5 uA: Vgs above the cascode's by the unit's V_DS
+xbncs vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ PMOS unit source 2.5 uA
 xpnc vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbnc to vss when en is low
 *
 * --- iamp: cascoded sink of 10 uA, the amplitude loop's reference. Four units of W=2 L=1.81: under
@@ -115,10 +89,7 @@ xpy y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * not to vss: a cap from y to vss delayed the loop at start-up and vzi rose to 1.7 V at ss_cold.
 xlc y s sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrz vzi vzi s vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of the OTA pair device, 10 uA
-xrzs1 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
-xrzs2 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
-xrzs3 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
-xrzs4 vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit 2.5 uA (4 separate: 10 uA)
+xrzs vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ PMOS unit 2.5 uA, four units: 10 uA
 *
 * --- az and ah: single-stage followers (NMOS pair, PMOS mirror, output at the mirror's copy),
 *     vz = vzi and vzh = vzi. Each load is its own compensation: az drives only vz with the 41 pF
@@ -157,30 +128,14 @@ xbzn3 bz2 bstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xbzp1 bzg arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
 xbzp2 bzg okzb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
 xbzp3 bzg bstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
-xbzs1 bzs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ boost source, about 20 uA (not a matched unit)
-xbzs2 bzs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ boost source
+xbzs bzs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ boost source, about 20 uA (not a matched unit)
 xbzw vz bzg bzs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ boost switch
 * vz decoupling: sixteen nfet gate capacitors W=30 L=10 (about 2.6 pF each, 41 pF in all; short
 * fingers keep the channel's RC corner near 300 MHz). The OTA references' gate capacitance couples
 * the pair sources' swing into vz: without decoupling vz carried 1.8 mV at 2f, which entered every
 * OTA as HD2 of -28 dBc on io1 (doc/failures.md). On the first release's two-stage follower,
 * whose output was inductive, it resonated (doc/failures.md); on az it is the dominant pole.
-xazd1 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd2 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd3 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd4 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd5 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd6 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd7 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd8 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd9 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd10 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd11 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd12 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd13 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd14 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd15 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xazd16 vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xazd vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=16
 * --- ak buffer: as az, input device 1.8x wider: vzk = vz + ~30 mV (the start kick); its load is
 *     node 1 (4.6 pF, near-zero DC: gm1 and gm2 kick currents cancel) until rel, and xakcc after ---
 xakg akta bstb akt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid): the output is not pulled toward a false vzi
@@ -252,30 +207,16 @@ xas1 arms armb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xas2 arms armb as1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow fall through the unit below
 xas3 as1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink 2.5 uA: sets the fall time
 xasc arms vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9  $ ~0.2 pF
-* c: tail-mirror check. Every device four times over, in separate instances: with one of each the
+* c: tail-mirror check. Every device four times over (m = 4 divides the kit's mismatch term by 2,
+* as four separate instances would): with one of each the
 * current ratio at c was 1.157 with a sigma of 4.7 % (40 DC mismatch samples), a window of 3.4
 * sigma; with four, 1.163 and 2.3 %, 7 sigma.
-xrr1 rr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit source, 1 of 4
-xrr2 rr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit source, 2 of 4
-xrr3 rr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit source, 3 of 4
-xrr4 rr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit source, 4 of 4
-xrrc1 ra vbnc rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit cascode, 1 of 4
-xrrc2 ra vbnc rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit cascode, 2 of 4
-xrrc3 ra vbnc rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit cascode, 3 of 4
-xrrc4 ra vbnc rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica unit cascode, 4 of 4
+xrr rr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ replica unit source, 4 units
+xrrc ra vbnc rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ replica unit cascode, 4 units
 xrsw rv armb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ check supply, off once rdy is set
-xra1 ra ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode, 1 of 4
-xra2 ra ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode, 2 of 4
-xra3 ra ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode, 3 of 4
-xra4 ra ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode, 4 of 4
-xrb1 c ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output into c, 1 of 4
-xrb2 c ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output into c, 2 of 4
-xrb3 c ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output into c, 3 of 4
-xrb4 c ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output into c, 4 of 4
-xrs1 c iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 0.8 x unit from the reference diode, 1 of 4
-xrs2 c iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 0.8 x unit from the reference diode, 2 of 4
-xrs3 c iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 0.8 x unit from the reference diode, 3 of 4
-xrs4 c iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 0.8 x unit from the reference diode, 4 of 4
+xra ra ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ mirror diode, 4 units
+xrb c ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ mirror output into c, 4 units
+xrs c iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=4  $ 0.8 x unit from the reference diode, 4 units
 xc1n cb c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xc1p cb c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
 xc2n okt cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter: okt high when c is high
@@ -283,9 +224,7 @@ xc2p okt cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * okz: vz against vzi, high once vz > vzi - ~56 mV
 xqzt qzt vbn qzk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the az pair's
 xqzk qzk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
-xqza1 qza vz qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vz side, unit 1 of 3: window n Ut ln 3, about 56 mV at tt
-xqza2 qza vz qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vz side, unit 2 of 3: window n Ut ln 3, about 56 mV at tt
-xqza3 qza vz qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vz side, unit 3 of 3: window n Ut ln 3, about 56 mV at tt
+xqza qza vz qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ vz side, 3 units: window n Ut ln 3, about 56 mV at tt
 xqzb qzb vzi qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzi side, as xazb
 xqzl1 qzb qzb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vzi side
 xqzl2 qza qzb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output: qza falls once vz side conducts more
@@ -295,9 +234,7 @@ xqzi2 okz qza vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * okk: vzk against vzi, high once vzk > vzi + 30 mV - ~56 mV (the ak pair's 1 : 1.8, then 3 : 1)
 xqkt qkt vbn qkk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the ak pair's
 xqkk qkk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
-xqka1 qka vzk qkt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzk side, unit 1 of 3 (xaka is one): window about 56 mV at tt
-xqka2 qka vzk qkt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzk side, unit 2 of 3 (xaka is one): window about 56 mV at tt
-xqka3 qka vzk qkt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzk side, unit 3 of 3 (xaka is one): window about 56 mV at tt
+xqka qka vzk qkt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ vzk side, 3 units (xaka is one): window about 56 mV at tt
 xqkb qkb vzi qkt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ vzi side, as xakb
 xqkl1 qkb qkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode
 xqkl2 qka qkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
@@ -307,9 +244,7 @@ xqki2 okk qka vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * okc: vcm against vr, high once vcm > vr - ~51 mV
 xqct qct vbn qck vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the vcm pair's
 xqck qck arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
-xqca1 qca vcm qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ vcm side, unit 1 of 3 (xcl is one): vcm > vr - ~56 mV at tt
-xqca2 qca vcm qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ vcm side, unit 2 of 3 (xcl is one): vcm > vr - ~56 mV at tt
-xqca3 qca vcm qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ vcm side, unit 3 of 3 (xcl is one): vcm > vr - ~56 mV at tt
+xqca qca vcm qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3  $ vcm side, 3 units (xcl is one): vcm > vr - ~56 mV at tt
 xqcb qcb vr qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ vr side, as xcr
 xqcl1 qcb qcb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode
 xqcl2 qca qcb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
@@ -320,9 +255,7 @@ xqci2 okc qca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xqyt qyt vbn qyk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA
 xqyk qyk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
 xqya qya vz qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vz side, as xaza
-xqyb1 qyb vzi qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzi side, unit 1 of 3: window about 56 mV at tt
-xqyb2 qyb vzi qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzi side, unit 2 of 3: window about 56 mV at tt
-xqyb3 qyb vzi qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzi side, unit 3 of 3: window about 56 mV at tt
+xqyb qyb vzi qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ vzi side, 3 units: window about 56 mV at tt
 xqyl1 qya qya vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vz side
 xqyl2 qyb qya vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output: qyb falls once the vzi side conducts more
 xqypu qyb arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qyb high (check failed) once disarmed (arms: slow, no kick into vzi)
@@ -331,9 +264,7 @@ xqyi2 oyz qyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xqxt qxt vbn qxk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA
 xqxk qxk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
 xqxa qxa vzk qxt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzk side, as xaka
-xqxb1 qxb vzi qxt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ vzi side, unit 1 of 3 (xakb is one)
-xqxb2 qxb vzi qxt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ vzi side, unit 2 of 3 (xakb is one)
-xqxb3 qxb vzi qxt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ vzi side, unit 3 of 3 (xakb is one)
+xqxb qxb vzi qxt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=3  $ vzi side, 3 units (xakb is one)
 xqxl1 qxa qxa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vzk side
 xqxl2 qxb qxa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
 xqxpu qxb arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qxb high once disarmed (arms)
@@ -343,9 +274,7 @@ xqxi2 oyk qxb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * so one side suffices)
 xqht qht vbn qhk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA
 xqhk qhk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
-xqha1 qha vzh qht vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzh side, unit 1 of 3
-xqha2 qha vzh qht vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzh side, unit 2 of 3
-xqha3 qha vzh qht vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzh side, unit 3 of 3
+xqha qha vzh qht vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ vzh side, 3 units
 xqhb qhb vzi qht vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzi side
 xqhl1 qhb qhb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vzi side
 xqhl2 qha qhb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
