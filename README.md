@@ -6,9 +6,9 @@ into the excitation driver and lock-in demodulator of a capacitive and bio-imped
 channel; it is judged on THD, quadrature error and amplitude balance. It carries the resistor-less
 three-CDTA, two-grounded-capacitor oscillator of "Current-mode current-tunable four-phase
 quadrature oscillator" (Chen and Wang, Optik 2014) to one 1.8 V supply, with a code DAC, an
-amplitude loop and a trim search. This is the first release: the whole oscillator on first-cut
-transistors, met at the typical corner, with every other corner and the mismatch run simulated and
-listed where they miss.
+amplitude loop and a trim search. This is the second release, not yet closed: the whole
+oscillator on transistors with the OTA, the CDU and the capacitor array drawn and extracted, run
+at every corner and over the mismatch samples, with every row that misses on the pending list.
 
 ## Block diagram
 
@@ -34,55 +34,76 @@ top). Logic: `rtl/trim_search.sv`. Benches: `benches/`. Measurements: `tools/wav
 
 ## Results
 
-The second release runs from the clean-clone run named **C2** here: `.ci/run` on a clone of
-commit baf2756 (the same cells and benches as this commit, whose later changes are the
-pending list, the Makefile's list of configurations and documents), 2026-12-24, which took 52.6
-minutes. The oscillator's benches simulate the extracted OTA and capacitor array and the
-schematic of every other cell, with wire-load estimates between the blocks. A value outside its
-limit is marked **miss**; each row that misses or gives no value is on the pending list.
+The second release's figures come from the clean-clone run named **C4** here: `.ci/run` on a
+clone of commit b7b6437 with an empty HOME, 2026-12-24, which took 30.3 minutes (make test 1803
+s, of which the oscillator's sign-off took 1743 s). This commit differs from it only in the
+pending list and documents. Every oscillator bench simulates the extracted OTA, CDU and capacitor
+array (capacitance only) and the schematics of the bias cell, DAC, amplitude loop, comparator and
+servos, with wire-load estimates between the blocks. A value outside its limit is marked
+**miss**; every row that misses or gives no value is on the pending list.
+
+The trim bench gives these figures at each corner, from a search closed round the transistors.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| f_trim, MHz (4.925 to 5.075) | 4.988 (code 64) | no value | no value | 4.998 (code 34) |
-| thd, dBc (at most -34) | -47.7 | no value | no value | -48.7 |
-| phase, deg (+-3) | 1.73 | no value | no value | 1.74 |
-| start_time, us (at most 20) | 5.66 | no value | no value | 3.44 |
-| start_overshoot, % (at most 10) | 3.7 | no value | no value | 9.5 |
-| amplitude, uA (19 to 21) | 19.47 | no value | no value | **18.85 miss** |
-| idd, mA (at most 1.2, tt only) | 1.154 | | | |
-| t_rdy, us (at most 1.5) | 0.74 | no value | no value | 0.62 |
+| f_trim, MHz (4.925 to 5.075) | 5.005 (code 66) | 4.996 (code 68) | 5.009 (code 107) | 4.988 (code 35) |
+| thd, dBc (at most -34) | -47.0 | -47.4 | -42.9 | -49.0 |
+| phase, deg (+-3) | 2.25 | 2.08 | 2.32 | 2.19 |
+| start_time, us (at most 20) | 5.41 | 4.88 | 9.22 | 3.26 |
+| start_overshoot, % (at most 10) | 5.4 | 4.4 | 0.4 | **12.1 miss** |
+| amplitude, uA (19 to 21) | 19.50 | 19.90 | 20.27 | **18.86 miss** |
+| io2/io1, dB (+-1) | -0.14 | -0.13 | -0.12 | -0.16 |
+| idd, mA (at most 1.2, tt only) | 1.160 | 1.130 | 1.366 | 0.997 |
+| t_rdy, us (at most 1.5) | 0.71 | 0.80 | 1.07 | 0.63 |
 
-"No value": at 1.7 V (ss_cold and ss_hot) the initial operating point of the whole oscillator
-fails in ngspice in every oscillator bench of run C2, while the bias bench alone passes there. The
-cause has not been found; it is the first item of the next work.
+Other figures of run C4:
 
-Other figures of run C2:
-
-- Mismatch (40 samples at tt, code 70): rdy rises in every sample (bias bench, row t_rdy_mismatch,
-  0.89 to 0.98 us), but 23 of 40 phase runs give no figure. The amplitude detector still reads the
-  node DC as amplitude (its DC-rejecting rectifier is not finished).
-- Offset budget (bench offset, 40 samples at tt, both loop nodes held at VZ): the DC error current
-  into node 1 has a sigma of 4.8 uA (largest 11.1 uA) and into node 2 of 2.5 uA (largest -7.06 uA,
-  a miss of the project's +-7 uA row). Without correction these put 34 mV and 18 mV (sigma) on the
-  nodes against the OTA's +-70 mV flat range, and up to 7 uA on the detector against the 6.4 uA
-  target. The node DC servos reach +-12.5 uA (node 1) and +-7.5 uA (node 2).
-- Loop stability (bench stability, run C2): least margin 37.8 deg at tt, at a rectifier input,
-  and -121.8 deg at ff_cold, at the vz follower with the tails closed (not yet studied); no value
-  at 1.7 V. The node DC servos gave 91 deg with crossings near w0/240 and w0/1470 in a run of
-  those loops alone at tt (`signoff sim ... stability --corner tt` on the tree of commit 1ea74fb).
+- Tuning range (bench range): code 0 gives 2.59, 2.54 and 3.25 MHz at tt, ss_cold and ff_cold;
+  code 255 gives 9.52 MHz at tt but **1.69 MHz at ss_cold and 5.68 MHz at ff_cold (miss)**, and
+  no settled record at ss_hot.
+- Mismatch (40 samples at tt, code 70): rdy rises in every sample (0.92 to 1.01 us), but only 6
+  of 40 phase runs give a figure (2.17 to 2.79 deg). In 32 the envelope is still drifting at 36
+  us while the node DCs settle; one does not oscillate.
+- Offsets (bench offset, 40 samples): node 1 -12.85 to 11.57 uA (**miss** of the +-12 uA row in
+  one sample), node 2 -5.94 to 8.30 uA (**miss** of +-7 uA in one sample).
+- Loop stability (bench stability, every loop opened with its loading kept): the rectifier inputs
+  have 37.8, 40.1, 42.9 and 31.5 deg at tt, ss_cold, ss_hot and ff_cold (**miss**, at least 45);
+  every other loop has 48.6 deg or more (the comparator's, at ff_cold), the servos 90.9 to
+  92.4 deg.
+- Start from a supply ramp (bench ramp): 2.81 us at tt, 7.80 at ss_hot and 0.04 at ff_cold after
+  the ramp; no settled record at ss_cold. Amplitude loop step (bench refstep): 9.1 % at ss_hot,
+  **35.6 % at ff_cold**, no settled record at tt and ss_cold. Recovery from the large state
+  (bench recover): no value at any corner.
+- CDTA block bench on the extracted cells: unshared phase 1.92 to 2.49 deg (**miss**, 1.6), HD3
+  -49.8 dBc or better, input impedance 816 Ohm or less, tail margins 6.3 mV at ss_cold and -80.1
+  mV at ss_hot's code-255 tail (**miss**, 50 mV).
 - Drawn cells (signoff/caps.toml, cdu.toml, ota.toml): drc, lvs and pex pass, each cell's row is
-  met at every corner and the caps layout fault (a C2 unit joined to c1) is caught by lvs. caps
-  4.95 pF and 4.95 pF, ratio error +0.04 %, c1 to c2 coupling 26 fF, 9347 um2; OTA 7034 um2, its Gm
-  158.6 uS at tt after extraction against 136.8 uS on the schematic and its 1x output lag 1.15 deg
-  against 0.38 deg; CDU 11489 um2.
+  met at every corner, and the caps layout fault is caught by lvs. Planted faults of the
+  oscillator's configuration (the DAC's it3 copy drawn as one wide device, the search clearing a
+  bit on the wrong side of TARGET) are caught by rows dac_copy and logic_bench.
 - Logic (bench logic): 0 failures and 0 unknown outputs after reset.
 
-The trim bench took 17.7 minutes alone at tt (`signoff sim signoff/lahqo.toml trim --corner tt
--j 3` on commit 1590485, before the servos and the new bias cell; search started 14 us after
-enable, trim time from enable to done 110.3 us). `make sim` took 1.5 minutes on commit f61cdb2.
+The phase bench at tt and code 70 gives f = 5.160 MHz, phase error 1.79 deg and 19.42 uA with
+the OTA and capacitor array extracted and the CDU on its schematic, and 5.115 MHz, 2.31 deg and
+19.45 uA with all three extracted (`signoff sim signoff/lahqo.toml phase --corner tt --samples 0`
+on commits 6c6cfd3 and b7b6437). The trim bench took 19.9 minutes at ss_hot with other runs on the
+machine (`make trim CORNER=ss_hot` on commit c051504). The simulation of `make sim` took 1.2
+minutes on commit b7b6437; its plot step was then run with the CI's Python environment, which
+holds matplotlib.
 
-Plots: `doc/layout_ota.png` and `doc/layout_cdu.png` (KLayout renderings of the drawn cells). The
-start-up and spectrum plots in `doc/plots/` are still those of the first release (run R3).
+Plots: `doc/plots/start_tt.png` and `doc/plots/spectrum_tt.png` (the start-up from enable and the
+io1 spectrum of that `make sim` run), `doc/layout_ota.png` and `doc/layout_cdu.png` (KLayout
+renderings of the drawn cells).
+
+## Mismatch runs
+
+The kit divides each device's mismatch term by sqrt(l w mult), so an instance written with m
+copies draws one error with the sigma of the m copies' sum. Each DAC bit is one instance, so each
+bit's current carries its right sigma and only the split of that error among the bit's units is
+lost, which no figure uses. Copies that must match each other (it2, it3 and ita, the mirror
+fingers of the rectifier and the OTA) are separate instances and draw separately. Draws follow
+the netlist's device order, so a sample number is not the same chip across two netlists: changes
+are compared by counts over the samples, never sample by sample.
 
 ## Set up and run
 
@@ -94,6 +115,7 @@ Python 3 with venv, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project
     make trim             # the trim bench (search closed round the transistors) at one corner
     make trim-mismatch    # the trim over eight mismatch samples at tt (outside CI)
     make layout           # the drawn cells' GDS into build/layout (never committed)
+    make crossings        # each block's shortest bench at the corner crossings (outside CI)
 
 `make test` runs the pytest tests of `tools/wave.py`, the trim search's own Icarus bench and
 `signoff run` on every configuration in `signoff/` (the oscillator's, every bench at all four
@@ -126,7 +148,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 - The OTA is a multi-tanh doublet (two pairs, 7:1, opposite offsets) so that Gm grows nearly in
   proportion to the tail current and the 8-bit code spans the tuning range.
 
-## Budgets of the plan that this first cut misses
+## Budgets of the plan that this release misses
 
 Against the plan's section 4 (targets, not limits). Block supply currents at tt from the block
 benches of run R3 (`idd_ua` of benches cdta, dac, ampl, zcd and bias, each block alone with the
@@ -145,22 +167,28 @@ The block figures add up to 1063 uA; the whole oscillator draws 95 uA more at tt
 the OTA tails, 33.6 to 34.7 uA in the oscillator against the cdta bench's 31 uA; the rest is not
 yet accounted for. Other budgets missed:
 
-- Headroom (design review R1): the OTA tail's margin above the DAC sink's knee is 14.5 mV at
-  ss_cold and -67.6 mV at ss_hot's code-255 tail, against 50 mV; the CDU's z output keeps its
-  2 MOhm over VZ +- 0.15 V only at tt (rows cdta_tail_margin, cdta_tail_margin_255, cdta_gz).
+- Headroom (design review R1): the OTA tail's margin above the DAC sink's knee is 6.3 mV at
+  ss_cold and -80.1 mV at ss_hot's code-255 tail, against 50 mV (run C4, extracted cells); the
+  CDU's z output conductance is 0.80 to 3.98 uS against 0.5 uS (rows cdta_tail_margin,
+  cdta_tail_margin_255, cdta_gz).
   VZ does not track temperature (1.13 V at ss_cold, 1.21 V at ss_hot).
-- Amplitude loop range: the top of the delta range is +7.9 % at ss_cold and +10.0 % at ss_hot
-  (plan: +10 %), row ampl_delta_high.
-- Start: overshoot 12.5 % at ss_cold (plan 5 %; the specification's limit is 10 %); enable to
-  rdy 1.74 us at ss_cold (plan 1.5 us).
+- Amplitude loop range: the top of the delta range is +7.9 % at ss_cold and +9.95 % at ss_hot
+  (plan: +10 %, run C4), row ampl_delta_high.
+- Start: overshoot 12.1 % at ff_cold (plan 5 %; the specification's limit is 10 %, run C4);
+  enable to rdy is within the plan's 1.5 us at every corner (1.07 us at ss_hot).
 - Area: vz carries 41 pF of nfet gate capacitance (sixteen W=30 L=10 devices, 4800 um2 of gate)
   to keep its 2f ripple out of the OTAs (doc/failures.md); the plan had no decoupling there.
-- Simulation: the plan's 60-minute CI budget is met (run R3's spec check 2888 s); the trim bench
-  took 36 to 48 minutes a corner in that run, with the other benches sharing the 8 cores.
+- Simulation: CI took 30.3 minutes in run C4 (the 45-minute bound is met; the specification aims
+  at 30). The KLU solver took 19 to 31 % off an oscillator run and the equal fingers written
+  with m a further 23 % at tt; run C3 of commit 92491c9, with KLU but before the fingers were
+  merged, took 42.1 minutes. The trim
+  bench took 19.9 minutes alone at ss_hot with other runs on the machine, inside the plan's 20.
 
 ## Documents
 
 - `doc/design_review.rst`: the design review's faults, each with its test or run and its result.
 - `doc/failures.md`: each design failure met, its cause and its fix.
+- `doc/crossings.md`: each block's shortest bench at the corner crossings (made by `make
+  crossings`).
 - `signoff/pending`: every row not yet met at every corner, and every part of the specification
   not built yet.
