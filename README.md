@@ -91,6 +91,23 @@ machine (`make trim CORNER=ss_hot` on commit c051504). The simulation of `make s
 minutes on commit b7b6437; its plot step was then run with the CI's Python environment, which
 holds matplotlib.
 
+The trim over the first eight mismatch samples at tt (`make trim-mismatch JOBS=8` on commit
+f565e0b, outside CI) trimmed only sample 1; the nominal run is listed for comparison. Sample 4's
+search had not finished when the run was stopped, so it has no result.
+
+| sample | search code | code | f (MHz) | io1 (uA) | result |
+|---|---|---|---|---|---|
+| nominal | 66 | 66 | 5.005 | 19.50 | met |
+| 1 | 82 | 82 | 5.005 | 20.88 | met |
+| 2 | 255 | | | | failed: the search's code 255 gave no settled figures |
+| 3 | 72 | | | | failed: the search's code 72 gave no settled figures |
+| 4 | | | | | not finished |
+| 5, 6 | 128 | | | | failed: the search set fail (a window with no osc edge) |
+| 7, 8 | 224 | | | | failed: the search set fail (a window with no osc edge) |
+
+The failures are those of the phase bench's mismatch samples: the oscillation dies or has not
+settled when the search counts.
+
 Plots: `doc/plots/start_tt.png` and `doc/plots/spectrum_tt.png` (the start-up from enable and the
 io1 spectrum of that `make sim` run), `doc/layout_ota.png` and `doc/layout_cdu.png` (KLayout
 renderings of the drawn cells).
