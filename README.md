@@ -102,8 +102,8 @@ search had not finished when the run was stopped, so it has no result.
 | 2 | 255 | | | | failed: the search's code 255 gave no settled figures |
 | 3 | 72 | | | | failed: the search's code 72 gave no settled figures |
 | 4 | | | | | not finished |
-| 5, 6 | 128 | | | | failed: the search set fail (a window with no osc edge) |
-| 7, 8 | 224 | | | | failed: the search set fail (a window with no osc edge) |
+| 5, 6 | 128 | | | | failed: the search set fail (a window with no osc edge, or a chattering osc) |
+| 7, 8 | 224 | | | | failed: the search set fail (a window with no osc edge, or a chattering osc) |
 
 The failures are those of the phase bench's mismatch samples: the oscillation dies or has not
 settled when the search counts.
