@@ -161,17 +161,24 @@ def gate_signature(words):
     return (words[5].lower(), words[2].lower(), frozenset((words[1].lower(), words[3].lower())), *sizes(words))
 
 
-def schematic_line(cell, device, schematic):
-    """The device's line in its cell's schematic text."""
-    inside = False
-    for line in schematic.splitlines():
+def netlist_lines(text):
+    """(cell, head, words, line) for each line: the enclosing .subckt's name (None outside one,
+    still set on its .ends line) and the first word in lower case."""
+    cell = None
+    for line in text.splitlines():
         words = line.split()
         head = words[0].lower() if words else ""
         if head == ".subckt" and len(words) > 1:
-            inside = words[1].lower() == cell
-        elif head == ".ends":
-            inside = False
-        elif inside and head == device:
+            cell = words[1].lower()
+        yield cell, head, words, line
+        if head == ".ends":
+            cell = None
+
+
+def schematic_line(cell, device, schematic):
+    """The device's line in its cell's schematic text."""
+    for owner, head, words, _ in netlist_lines(schematic):
+        if owner == cell and head == device:
             return words
     return None
 
@@ -183,17 +190,8 @@ def insert_probes(text, loops, schematic=None):
     takes every device of the cell whose model, gate, drain-source pair, w and l equal those of
     the named device in the schematic (schematic: a function from a cell's name to its text)."""
     wanted = {(loop.cell.lower(), loop.device.lower(), loop.terminal) for loop in loops}
-    by_name = set()
-    cell = None
-    for line in text.splitlines():
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1:
-            cell = words[1].lower()
-        elif head == ".ends":
-            cell = None
-        elif any((cell, head) == key[:2] for key in wanted):
-            by_name.add((cell, head))
+    by_name = {(cell, head) for cell, head, _, _ in netlist_lines(text)
+               if any((cell, head) == key[:2] for key in wanted)}
 
     signatures = {}
     for key in wanted:
@@ -208,17 +206,12 @@ def insert_probes(text, loops, schematic=None):
 
     found = set()
     pending = []
-    cell = None
     out = []
-    for line in text.splitlines():
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1:
-            cell = words[1].lower()
-        elif head == ".ends":
+    for cell, head, words, line in netlist_lines(text):
+        if head == ".ends":
             out.extend(pending)
-            pending, cell = [], None
-        else:
+            pending = []
+        elif head != ".subckt":
             for key in wanted:
                 if key in signatures:
                     if cell != key[0] or len(words) < 6 or gate_signature(words) != signatures[key]:

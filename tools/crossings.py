@@ -2,9 +2,6 @@
 # ----------------------------------------------------------------------------
 # crossings.py  block benches at the corner crossings
 # ----------------------------------------------------------------------------
-"""Runs each block's shortest bench once at the crossings that the specification's ranges allow
-and writes doc/crossings.md. Outside CI: make crossings."""
-
 import concurrent.futures
 import os
 import re
