@@ -50,6 +50,20 @@ xr1n relb dly vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xr1p relb dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xr2n rel relb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xr2p rel relb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* acq: rel and not rel delayed by about 2 us, the servos' acquisition window. The same weak
+* pull-up as the rel delay charges four times its capacitor; a NOR of relb and the squared ramp.
+xau lag relb lum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xav lum relb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xad lag relb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xac vss lag vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl1n lagb lag vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xl1p lagb lag vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xl2n late lagb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xl2p late lagb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnra acq relb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnrb acq late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnrp nrm relb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnrq acq late nrm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * Holds: transmission gates, both halves needed since the nodes sit near 1.1 V, where neither
 * device alone is strongly on. W = 2 + 4 um: a few kOhm at tt, which also isolates the vz and vzk
 * followers from the 4.6 pF loop capacitors (with W = 4 + 16 um the vzk follower oscillated in
@@ -70,8 +84,8 @@ xh2p node2 rel vzh vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24
 * quadrature cost is about 0.1 deg, with +-7.5 uA against 5.9 uA at most. At ltail = 20 and
 * wcap = 58 it crossed at w0/1000 and the node DC still moved at the end of the phase bench's
 * record: 1 of 10 mismatch samples settled there, 4 of the same 10 at ltail = 12 and wcap = 40.
-xsva node2 vz sv1 rel relb vz vbn vdd vss servo ltail=12 wcap=32 ntail=5
-xsvb vz node1 sv3 rel relb vz vbn vdd vss servo ltail=12 wcap=40 ntail=3
+xsva node2 vz sv1 rel relb acq vz vbn vdd vss servo ltail=12 wcap=32 ntail=5
+xsvb vz node1 sv3 rel relb acq vz vbn vdd vss servo ltail=12 wcap=40 ntail=3
 * Wire loads between the blocks, until the top is drawn: route length estimates at 0.1 fF/um
 * (met1 0.14 um wide: 25.8 aF/um2 and 40.6 aF/um of fringe to substrate, Magic's sky130A rules,
 * plus a margin for neighbours), on a floorplan of about 300 x 250 um with the bias cell on one side.
@@ -91,6 +105,7 @@ cw_rdyb  rdyb  vss 20f  $ 200 um
 cw_rdyt  rdyt  vss 20f  $ 200 um
 cw_rel   rel   vss 20f  $ 200 um
 cw_relb  relb  vss 20f  $ 200 um
+cw_acq   acq   vss 20f  $ 200 um, to both servos
 cw_it1   it1   vss 15f  $ 150 um, tail sinks to the switches
 cw_it2   it2   vss 15f  $ 150 um
 cw_it3   it3   vss 15f  $ 150 um

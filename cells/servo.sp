@@ -6,7 +6,7 @@
 * vz, not vcm, so the actuator tail keeps its headroom at 1.7 V. Until rel the integrator is
 * preset to vz, where the actuator is balanced. Speed K = gm_int gm_act / cs sets the servo's
 * corner, ws = K / Gm of the OTA that closes the node's loop.
-.subckt servo sp sn out rel relb vz vbn vdd vss ltail=12 wcap=32 ntail=4
+.subckt servo sp sn out rel relb acq vz vbn vdd vss ltail=12 wcap=32 ntail=4
 
 * ---- integrator ----
 * pair in weak inversion, W L large for a small offset (sigma about 1.3 mV)
@@ -21,6 +21,11 @@ xlb vs da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xta ta vbn tm vss sky130_fd_pr__nfet_01v8 w=0.42 l={ltail/2} ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtm tm vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ltail/2} ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs vs vss sky130_fd_pr__cap_mim_m3_1 w={wcap} l={wcap}
+* acquisition: for about 2 us after the release acq adds a tail of ten times the slow one
+* (L = ltail / 10), so the servo acquires the node DC at ten times its corner and then holds it.
+* At the slow corner alone the node DC took 10 to 20 us to settle and the envelope drifted with it.
+xtf ta vbn tf vss sky130_fd_pr__nfet_01v8 w=0.42 l={ltail/10} ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsf tf acq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * preset to the balance point until release: a transmission gate, since vz is too high for an
 * nfet alone (with one, vs ran off during the hold and kicked io1 to -25 uA at the release).
 * W = 2 + 4 um: vs must follow vz's 0.35 V step at rdy within the 0.5 us to rel across up to
