@@ -24,11 +24,11 @@
 * reaches 90 % about 3.5 us later.
 * Integrator: vint with cp (ripple pole), and rz (NMOS in triode) in series with ci (the zero).
 * Before rdy vint and the ci node are held at vcm (delta = 0, the preset).
-* Output: ita is a PMOS diode (the DAC sinks I_T). Copies of 0.275 I_T into the NMOS diode dn and
-* of 0.075 I_T into the steering tail; the NMOS pair qa (vint) / qb1+qb2 (vcm, twice qa) steers
-* y = 0..1 of the tail out of dn, so dn = (0.275 - 0.075 y) I_T and itail1 = 4 dn =
-* I_T (1.1 - 0.3 y): delta from +10 % to -20 %, multiplicative at every code; delta = 0 at
-* vint = vcm (y = 1/3). The pair runs in weak inversion, so d(delta)/d(vint) ~ 2 /V at any code.
+* Output: ita is a PMOS diode (the DAC sinks I_T). Copies of 0.28 I_T into the NMOS diode dn and
+* of 0.093 I_T into the steering tail; the NMOS pair qa (vint) / qb1+qb2 (vcm, twice qa) steers
+* y = 0..1 of the tail out of dn, so dn = (0.28 - 0.093 y) I_T and itail1 = 4 dn: delta from
+* about +12 % to -25 %, multiplicative at every code; delta near 0 at vint = vcm (y = 1/3). The
+* dn diode is cascoded so that its V_DS is near the tail's. The pair runs in weak inversion.
 * Loop: unity gain ~0.3 MHz, zero ~0.1 MHz, ripple pole ~2 MHz (design values at tt).
 *
 .subckt ampl ipk_p ipk_n ita itail1 iref_amp en rdy vcm vbn vbnc vbp vbpc vdd vss
@@ -76,21 +76,22 @@ xpc2 rn rdyb pc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xcr rn vss sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF: ramp ~11 mV/us (2.9 pF gave 10 % overshoot in the whole oscillator at tt)
 * --- integrator (PI): vint = cp || (rz + ci)
 xcp vint vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF: ripple pole ~2 MHz with rz
-xrz vint vdd vi2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode ~270 kOhm: the zero
-xci vi2 vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6.1 pF: zero ~0.1 MHz
+xrz vint vdd vi2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=12.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode ~225 kOhm: the zero; 5/6 of L = 15 since the steering slope rose 20 %
+xci vi2 vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF: zero ~0.1 MHz
 xs1 vint rdyb vcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ preset: vint = vcm before rdy
 xs2 vi2 rdyb vcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ preset of ci
 * --- output: ita diode and copies
-xpita ita ita vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ I_T 14.6..81 uA diode, wide for low |Vgs|
-xsd sd enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable switch
-xpd dn ita sd vdd sky130_fd_pr__pfet_01v8 w=11.52 l=1 ad=3.341 as=3.341 pd=23.62 ps=23.62 $ 0.288 I_T into dn (output mirror loses 3.4 % at 0.35 V; W 11.4 left the range top at +9.8 % at tt)
-xse se enb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ enable switch
-xpe e ita se vdd sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ steering tail reference, tail = 0.078 I_T (sized by simulation)
-xme e e vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail reference diode
-xmtl ts e vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ steering tail 0.075 I_T
+xpita ita ita vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=25  $ I_T diode, 25 equal fingers (W = 40 against 11.52 copied 3 to 5 % off, by corner)
+xpd pd ita vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7  $ 0.28 I_T into dn
+xsd dn enb pd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch on the drain side: in the source it cost about 3 %
+xpe pe ita vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ steering tail reference, 0.08 I_T
+xse e enb pe vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable switch, drain side
+xme e e vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ tail reference diode, 8 fingers
+xmtl ts e vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ steering tail 10/8 of the reference (0.093 I_T at tt): 9/8 left delta_min at -19.5 % at ss_cold
 xqa dn vint ts vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ steering pair, weak inversion at all codes
 xqb vdd vcm ts vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ reference side, two halves
-xmd dn dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dn diode (0.2..0.275 I_T)
+xmdk dn vbnc dd vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ holds the diode's V_DS at 0.19 to 0.31 V, near the tail's 0.35 V; on vgk the bench ran 17 times slower
+xmd dd dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dn diode (0.18..0.29 I_T); at V_DS = Vgs the outputs lost 3.4 to 4.3 %
 xo itail1 dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4  $ 4 outputs (itail1 = 4 dn)
 xdo dn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output off when disabled
 xeo e enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail off when disabled
@@ -130,8 +131,10 @@ xpcc n vbpc pc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps
 xm1c xc g vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of m1: (Ib + i)/4
 xm1ck n vbnc xc vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of its cascode: xc tracks x
 * class-AB node n: mn sinks the s > 0 half, mk supplies the s < 0 half; both carry Iq at s = 0
-xmn n n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mn: NMOS diode, s > 0 half; L = 1: L = 2 slowed n (-7 % at 9 MHz, tt)
-xmnc qd n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of mn into qd (matched to xmn)
+xmnk n vbnc nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of mn, as xmnck: mn and its copy see the same V_DS
+xmn nd n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mn: NMOS diode, s > 0 half; L = 1: L = 2 slowed n (-7 % at 9 MHz, tt)
+xmnck qd vbnc ncd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode: with its drain at qd the copy read 2.7 % high at tt, 1.3 % low at ss_cold
+xmnc ncd n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of mn into qd (matched to xmn)
 xmk qk vgk n vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ common gate, s < 0 half; short: little capacitance at n
 * qk: mk's own PMOS diode (a shared one sat 0.2 V below the other half's n at ss_cold, and mk
 * conducted backwards); 1/16 into vint

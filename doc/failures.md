@@ -127,6 +127,20 @@ block. Figures name the bench that showed them.
   and 59.9. The triode resistance moves about five times between ff_cold and ss_cold, and at the
   slow corners the loop crossed near 100 MHz, where the resistor had already cut the cap off. Not
   kept: a nulling resistor that tracks 1/gm of m1 is the next candidate.
+- **The rectifier read 3.1 % high at tt and -0.25 % at ss_cold** (benches/ampl.sp, run C4).
+  Probing each half showed the mn copy into qd reading 2.7 % high at tt and ss_hot and 1.3 % low
+  at ss_cold. The copy's drain sat at qd (0.59 to 0.83 V) while mn's drain swung with n (0.35 to
+  0.69 V). Fix: mn and its copy each get a cascode on vbnc, so both drains sit at the same level;
+  the copy then matches mn within 0.05 % and the rectifier reads 0.9 to 2.1 % high. The rest is
+  the class-AB standing term and is left as it is.
+- **delta_max was 7.9 % at ss_cold and 10.0 % at ss_hot** (benches/ampl.sp, run C4). The four
+  tail-1 outputs sat at 0.35 V while the dn diode sat at its Vgs (0.66 to 0.71 V), and lost 3.4 to
+  4.3 % (L = 2 lost nearly as much). The dn copy of ita was a W = 11.52 device against a W = 40
+  diode behind a source switch, and gave 0.2816 to 0.2905 I_T over the corners. Fix: ita and its
+  copies from equal W = 2 fingers with the switches on the drain side, and the dn diode cascoded on
+  vbnc so that its V_DS is 0.19 to 0.31 V. The range is wider (tail 0.093 I_T), so rz and ci were
+  scaled to keep the loop's crossing and zero. A cascode gate on vgk matched the V_DS better (0.29
+  to 0.44 V) but made the closed-loop run of the bench 17 times slower at tt and was not kept.
 
 ## cdta
 
