@@ -141,6 +141,10 @@ block. Figures name the bench that showed them.
   vbnc so that its V_DS is 0.19 to 0.31 V. The range is wider (tail 0.093 I_T), so rz and ci were
   scaled to keep the loop's crossing and zero. A cascode gate on vgk matched the V_DS better (0.29
   to 0.44 V) but made the closed-loop run of the bench 17 times slower at tt and was not kept.
+- **Start overshoot rose with the wider delta range** (bench phase). With the ampl changes above
+  the oscillator's overshoot went from 12.1 to 16.7 % at ff_cold and from 5.4 to 6.1 % at tt, and
+  the block bench's from 7.2 to 11.9 % at ss_cold, although rz was cut by the slope's 20 %. The
+  settled amplitude at ff_cold rose only from 18.86 to 18.97 uA (row 19 to 21 uA). Not fixed.
 
 ## cdta
 
