@@ -3,8 +3,9 @@
 * Every figure is read at a port or a top-level net, so the same deck runs on the schematic and
 * on the extracted OTA (whose devices are renumbered).
 *
-* Tail sinks are modelled like the DAC's: ideal I_T into a wide-swing cascoded NMOS diode (bottom
-* W=0.8 um per uA, L=2; cascode same W, L=0.5, gate vbnc), cascoded copy into the tail.
+* Tail sinks are modelled like the DAC's copy (cells/dac.sp): ideal I_T into a wide-swing cascoded
+* NMOS diode of 32 units (W=4 L=2, cascodes W=4 L=0.5), a copy of the same into the tail, and the
+* cascode gate from the DAC's own bias diode (W=0.42 L=2.5) fed I_T/48.
 * x outputs are held at vcm by 0 V sources (they feed low-impedance inputs at vcm).
 * Instances: xc1 (31 uA tail): p driven by an AC current, z held at vz by vz1 (iz = i(vz1));
 *            xc2 (31 uA tail): n driven; xc3/xc4/xc5 (31/14.6/81 uA tails): z driven by vz + sig.
@@ -24,12 +25,14 @@ xb irefb enb rdyb vcm vz vzh vzk vbn vbnc vbp vbpc iampb idacb vdd 0 bias
 viampb iampb 0 {vdd-1.1}
 vidacb idacb 0 {vdd-1.1}
 
-.subckt tsink tail vbnc vdd vss it=31u
+.subckt tsink tail vdd vss it=31u
 it0 vdd g {it}
-xk1 m g vss vss sky130_fd_pr__nfet_01v8 w={0.8*it/1u} l=2
-xk2 g vbnc m vss sky130_fd_pr__nfet_01v8 w={0.8*it/1u} l=0.5
-xk3 mt g vss vss sky130_fd_pr__nfet_01v8 w={0.8*it/1u} l=2
-xk4 tail vbnc mt vss sky130_fd_pr__nfet_01v8 w={0.8*it/1u} l=0.5
+ib0 vdd vbcc {it/48}
+xkb vbcc vbcc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5
+xk1 m g vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=32
+xk2 g vbcc m vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=32
+xk3 mt g vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=32
+xk4 tail vbcc mt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=32
 .ends tsink
 
 * ---- xc1: p input, supply current, offsets, gz ----
@@ -41,12 +44,12 @@ vxc1 xc1 vcm 0
 vxe1 xe1 vcm 0
 vxf1 xf1 vcm 0
 xc1 p1 n1 z1 xa1 xb1 xc1 xe1 xf1 t1 vz vcm vbn vbnc vbp vbpc vdd1 0 cdta
-xs1 t1 vbnc vdd 0 tsink it=31u
+xs1 t1 vdd 0 tsink it=31u
 * ---- xc2: n input ----
 in2 0 n2 dc 0 ac 0
 vz2 z2 vz 0
 xc2 p2 n2 z2 vcm vcm vcm vcm vcm t2 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
-xs2 t2 vbnc vdd 0 tsink it=31u
+xs2 t2 vdd 0 tsink it=31u
 * ---- xc3..xc5: ota, z = vz + sig ----
 vsig3 sig3 0 dc 0 ac 0 sin(0 0.07 1meg)
 vsig4 sig4 0 dc 0 sin(0 0.13 1meg)
@@ -69,15 +72,15 @@ xc4 p4 n4 z4 xa4 vcm vcm vcm vcm t4 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
 xc5 p5 n5 z5 xa5 vcm vcm vcm vcm t5 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
 vt3 t3 ts3 0
 ib3 vdd ts3 dc 0
-xs3 ts3 vbnc vdd 0 tsink it=31u
-xs4 t4 vbnc vdd 0 tsink it=14.6u
-xs5 t5 vbnc vdd 0 tsink it=81u
+xs3 ts3 vdd 0 tsink it=31u
+xs4 t4 vdd 0 tsink it=14.6u
+xs5 t5 vdd 0 tsink it=81u
 * ---- knee of the tail sinks: their drain ramps down from 0.6 V (a slow ramp in a transient: a DC
 *      sweep re-solved the whole bench, bias latch included, at every point and took most of the run) ----
 vk31 k31 0 pwl(0 0.6 4u 0.6 7u 0.05)
 vk81 k81 0 pwl(0 0.6 4u 0.6 7u 0.05)
-xs6 k31 vbnc vdd 0 tsink it=31u
-xs7 k81 vbnc vdd 0 tsink it=81u
+xs6 k31 vdd 0 tsink it=31u
+xs7 k81 vdd 0 tsink it=81u
 
 * ---- initial guess ----
 * The p and n inputs float on their regulated common gates. Seeding them near vcm (about vdd/2) lets

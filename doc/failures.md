@@ -55,6 +55,25 @@ block. Figures name the bench that showed them.
 - **The DAC seemed not to settle at the ss corners** (false 4 % jumps in the source current of
   benches/dac.sp). Cause: trapezoidal integration ringing on a voltage source's current. Fix:
   `option method=gear` for the settling transient of that bench.
+- **The OTA tail sat only 6.3 mV above the tail sink's knee at ss_cold** (benches/cdta.sp, run
+  C4). Cause: the copies' cascodes took their gate from the vbnc bus, which held the W = 2 L = 2
+  units at 0.19 V (ss_cold) and 0.27 V (ss_hot) at code 64, more than they need, and the narrow
+  cascodes added their own V_DSsat. The 1 % knee through the tail switch was 0.183 V at code 64
+  and 0.210 V at code 255 at ss_cold, 0.245 V and 0.280 V at ss_hot. The cdta bench's model sink,
+  at a fixed 0.8 um per uA, read 0.205 V at 31 uA, 22 mV worse than the DAC itself. Fix: units and
+  cascodes at W = 4, and a cascode gate of their own from a W = 0.42 L = 2.5 diode fed I_T/48, so
+  it follows the units' current over the codes. The knee fell to 0.151 V at 31 uA and 0.182 V at
+  81 uA at ss_cold (0.193 V and 0.239 V at ss_hot), and the bench's model sink now copies the DAC.
+  The margin is 60.1 mV at ss_cold.
+- **The copies differed by 1.21 % at ff_cold** (benches/dac.sp, first cut of the fix above, bias
+  diode L = 2). At code 0 the units' V_DS fell to about 70 mV, close enough to triode that ita at
+  0.8 V and it2 at 0.3 V no longer carried the same current. Fix: the bias diode at L = 2.5, which
+  gives 0.86 % at ff_cold and costs 4 to 8 mV of knee.
+- **The code-255 tail is still about 50 mV short at ss_hot** (benches/cdta.sp, -49.4 mV against
+  50 mV), still open. A cascoded sink needs about 8 U_T at a 1 % criterion, some 0.24 V at 85 C, while
+  the OTA tail runs at 0.19 V there (vz 1.208 V less the pair's V_GS and the splitter's drop at
+  81 uA). The DAC cannot close this gap. The tail node has to rise at code 255 (vz in the bias
+  cell, or the OTA's splitter and pair).
 
 ## zcd
 
@@ -127,6 +146,17 @@ block. Figures name the bench that showed them.
   and 59.9. The triode resistance moves about five times between ff_cold and ss_cold, and at the
   slow corners the loop crossed near 100 MHz, where the resistor had already cut the cap off. Not
   kept: a nulling resistor that tracks 1/gm of m1 is the next candidate.
+- **Code 255 gave 1.69 MHz at ss_cold, 5.68 MHz at ff_cold and no settled figure at ss_hot**
+  (benches/range.sp, run C4), still open. Cause: the amplitude loop does not hold the
+  amplitude at code 255. The DAC is not the cause, because tails 2 and 3 carry 79.5 of 81 uA at
+  ss_cold and their full 83 uA at ss_hot. At ss_cold the oscillator runs at 9.2 MHz and needs
+  delta near -15 % (it1 64 to 72 uA), close to the -20 % floor. The loop hunts (io1 peak 15 to
+  34 uA from one microsecond to the next) and at 13 us escapes into the large state (io1 137 uA
+  peak), whose slow cycle gives the 1.69 MHz. At ff_cold the start overshoots into the same state
+  within 3 us (io1 125 uA peak, 5.3 MHz). At ss_hot (7.5 MHz) it hunts between 9 and 25 uA and never
+  settles. In the large state tail 1 still carries 58 uA (ss_cold, vint 1.68 V) and 12 to 15 uA
+  (ff_cold, vint 1.88 V), so the large-state clamp does not cut gm1 there. These figures come from
+  the range deck at code 255 with the tail currents probed, 20 us at each corner.
 
 ## cdta
 
