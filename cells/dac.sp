@@ -1,6 +1,6 @@
 * lahqo code DAC: I_T = I_u (N_b + code), N_b = 56, I_u ~ 0.26 uA (I_T ~ 14.6 uA at code 0, ~31 uA at 64, ~80 uA at 255),
 * 8 binary wide-swing cascoded NMOS cells on a fixed base, each steered to the output or to a dump (vdd),
-* then a cascoded three-way copy (it2, it3, ita each SINK I_T, 1 % knee 0.18 V at ss_cold, 0.24 V at ss_hot).
+* then a cascoded three-way copy (it2, it3, ita each SINK I_T, 1 % knee at code 255 0.18 V at ss_cold, 0.25 V at ss_hot).
 * I_u = I(xpm) / 9: rescale I_u with the multiplicity of the reference stack (xnr, xnrc, m=9) alone.
 * vbn, vbp, vbpc are not used inside (bus ports of the fixed port list).
 * Areas and perimeters in um (the models set scale=1u): ad=as=0.29*W, pd=ps=2*(W+0.29).
@@ -72,17 +72,17 @@ xi7n d7b d7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 *     leaving >= 0.4 V for the cells); a half-size copy feeds I_T/2 into an NMOS low-voltage cascode diode;
 *     three copies of twice its size sink I_T each. The copies' cascode gate vbcc is their own, not the
 *     vbnc bus: a narrow diode fed I_T/48 tracks the units' current over the codes, so the units sit at
-*     0.10 to 0.15 V at ss_cold and the OTA tails keep their headroom (design review R1). ---
+*     0.12 to 0.18 V at ss_cold (code 64 to 255) and the OTA tails keep their headroom (design review R1). ---
 xpo o o vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48  $ output diode
 xpc vgc o vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24  $ copy I_T/2
 xpcb vbcc o vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one finger: I_T/48 into the cascode bias
 xncb vbcc vbcc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode bias diode: vbcc 0.80 to 0.91 V at ss_cold, code 64 to 255 (vbnc 0.93 V held the units at 0.19 V)
-xnd nd1 vgc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ copy diode: 16 units W=4 L=2, 2.5 uA each at code 255 (W=2 needed 40 mV more V_DS)
+xnd nd1 vgc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ copy diode: 16 units W=4 L=2, 2.5 uA each at code 255 (W=2 left the knee 20 to 25 mV higher)
 xndc vgc vbcc nd1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ its cascodes W=4 L=0.5 at vbcc, as the copies'
 xit2b it2s vgc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32  $ it2: 32 units, I_T (separate instance per copy: the copies match)
-xit2c it2 vbcc it2s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32  $ wide-swing cascode, W=4 for a low V_DS: unit V_DS 0.10 to 0.15 V at ss_cold
+xit2c it2 vbcc it2s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32  $ wide-swing cascode, W=4 for a low V_DS: unit V_DS 0.12 to 0.18 V at ss_cold
 xit3b it3s vgc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32  $ it3: 32 units, I_T (separate instance per copy: the copies match)
-xit3c it3 vbcc it3s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32  $ wide-swing cascode, W=4 for a low V_DS: unit V_DS 0.10 to 0.15 V at ss_cold
+xit3c it3 vbcc it3s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32  $ wide-swing cascode, W=4 for a low V_DS: unit V_DS 0.12 to 0.18 V at ss_cold
 xitab itas vgc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32  $ ita: 32 units, I_T (separate instance per copy: the copies match)
-xitac ita vbcc itas vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32  $ wide-swing cascode, W=4 for a low V_DS: unit V_DS 0.10 to 0.15 V at ss_cold
+xitac ita vbcc itas vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32  $ wide-swing cascode, W=4 for a low V_DS: unit V_DS 0.12 to 0.18 V at ss_cold
 .ends dac
