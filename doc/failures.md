@@ -157,6 +157,10 @@ block. Figures name the bench that showed them.
   settles. In the large state tail 1 still carries 58 uA (ss_cold, vint 1.68 V) and 12 to 15 uA
   (ff_cold, vint 1.88 V), so the large-state clamp does not cut gm1 there. These figures come from
   the range deck at code 255 with the tail currents probed, 20 us at each corner.
+  With the DAC's new copies (range bench, runs range_ssc1, range_ffc1 and range_ssh1) code 255
+  still falls into the large state at ss_cold (1.681 MHz) and ff_cold (115 uA peak at 5.68 MHz,
+  now rejected by the settling check), and at ss_hot the hunting dies out after about 38 us at
+  7.663 MHz.
 
 ## cdta
 
