@@ -25,9 +25,13 @@
 * Integrator: vint with cp (ripple pole), and rz (NMOS in triode) in series with ci (the zero).
 * Before rdy vint and the ci node are held at vcm (delta = 0, the preset).
 * Output: ita is a PMOS diode (the DAC sinks I_T). Copies of 0.28 I_T into the NMOS diode dn and
-* of 0.093 I_T into the steering tail; the NMOS pair qa (vint) / qb1+qb2 (vcm, twice qa) steers
-* y = 0..1 of the tail out of dn, so dn = (0.28 - 0.093 y) I_T and itail1 = 4 dn: delta from
-* about +12 % to -25 %, multiplicative at every code; delta near 0 at vint = vcm (y = 1/3). The
+* of 0.15 I_T into the steering tail; the NMOS pair qa (vint) / qb (vcm, 4 times qa) steers
+* y = 0..1 of the tail out of dn, so dn = (0.28 - 0.15 y) I_T and itail1 = 4 dn: delta from
+* about +12 % to -40 %, multiplicative at every code; delta near 0 at vint = vcm (y = 0.2).
+* The floor is deep because the mismatch of gm1 against gm2 (OTA gm and output copies, CDU
+* gains) moves the delta a sample needs by about 11 % (one sigma) around -10 %; with a -25 %
+* floor samples ran into the large state. The top stays near +12 %: a +33 % top let the start
+* wind up and overshoot by 69 % at ss_cold (block bench). The
 * dn diode is cascoded so that its V_DS is near the tail's. The pair runs in weak inversion.
 * Loop: unity gain ~0.3 MHz, zero ~0.1 MHz, ripple pole ~2 MHz (design values at tt).
 *
@@ -75,35 +79,37 @@ xpc1 pc1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1
 xpc2 rn rdyb pc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on after rdy
 xcr rn vss sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF: ramp ~11 mV/us (2.9 pF gave 10 % overshoot in the whole oscillator at tt)
 * --- integrator (PI): vint = cp || (rz + ci)
-xcp vint vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF: ripple pole ~2 MHz with rz
-xrz vint vdd vi2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=12.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode ~225 kOhm: the zero; 5/6 of L = 15 since the steering slope rose 20 %
-xci vi2 vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF: zero ~0.1 MHz
+xcp vint vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF: ripple pole ~2 MHz with rz
+xrz vint vdd vi2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode ~160 kOhm: the zero. rz, cp and ci scale with the steering slope (1.7 times the first cut's), so the loop's crossing and zero stay
+xci vi2 vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF: zero ~0.1 MHz
 xs1 vint rdyb vcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ preset: vint = vcm before rdy
 xs2 vi2 rdyb vcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ preset of ci
 * --- output: ita diode and copies
 xpita ita ita vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=25  $ I_T diode, 25 equal fingers (W = 40 against 11.52 copied 3 to 5 % off, by corner)
 xpd pd ita vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7  $ 0.28 I_T into dn
 xsd dn enb pd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch on the drain side: in the source it cost about 3 %
-xpe pe ita vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ steering tail reference, 0.08 I_T
+xpe pe ita vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3  $ steering tail reference, 0.12 I_T
 xse e enb pe vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable switch, drain side
 xme e e vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ tail reference diode, 8 fingers
-xmtl ts e vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ steering tail 10/8 of the reference (0.093 I_T at tt): 9/8 left delta_min at -19.5 % at ss_cold
+xmtl ts e vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ steering tail 10/8 of the reference (0.15 I_T): the pair never switches fully
 xqa dn vint ts vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ steering pair, weak inversion at all codes
-xqb vdd vcm ts vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ reference side, two halves
+xqb qbd vcm ts vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4  $ reference side 4 : 1, so y = 0.2 and delta = 0 at vint = vcm
 xmdk dn vbnc dd vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ holds the diode's V_DS at 0.19 to 0.31 V, near the tail's 0.35 V; on vgk the bench ran 17 times slower
 xmd dd dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dn diode (0.18..0.29 I_T); at V_DS = Vgs the outputs lost 3.4 to 4.3 %
 xo itail1 dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4  $ 4 outputs (itail1 = 4 dn)
 xdo dn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output off when disabled
 xeo e enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail off when disabled
-* --- large-state clamp: tail 1 off while vint sits past the top of its range
-* In a large state the CDU inputs clip at +-20 uA for gm1's and gm2's paths alike, so delta = -20 %
-* no longer damps it and the loop rails with io1 near 69 uA (bench recover). With vint above about
-* 1.4 V (the steering pair is fully switched by vcm + 0.2 V) gm1 is cut to zero, which damps any
-* swing; vint falls again once the swing is gone and the loop takes over from delta = -20 %.
-xkc1 kb vint vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ trips near vcm + Vt(body) ~ 1.4 V, weak inversion
-xkc2 kb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load ~0.1 uA, into vcm when tripped
-xkc3 kill kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter, weak pull-down: kb falls only to vcm, so it switches near 1.2 V
-xkc4 kill kb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter, strong pull-up
+* --- large-state clamp: tail 1 off while the steering pair sits at its floor
+* In a large state the CDU inputs clip for gm1's and gm2's paths alike, so the delta floor no
+* longer damps it and the loop rails with io1 near 69 uA (bench recover). Once qb carries less
+* than a tenth of the steering tail (y > 0.9), gm1 is cut to zero, which damps any swing; the
+* loop takes over again as y falls. A trip on vint itself (a device from vcm) moved with its
+* body-biased threshold and never fired at ss_cold (vint 1.68 V at code 255, bench range).
+xkq qbd qbd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ senses qb's current
+xkm kn qbd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ copy of qb into kn
+xkr kn e vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the tail reference: a tenth of the tail
+xkc3 kill kn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
+xkc4 kill kn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inverter
 xkc5 dn kill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts the dn diode: itail1 = 0
 .ends ampl
 
