@@ -53,9 +53,19 @@ vup up2 0 {vdd-0.6}
 * VCM: +-5 uA at 5 MHz from 4 to 6 us (the real AC load); DC loads +3 uA (6-7 us) and -3 uA (7-8 us)
 icm 0 vcm sin(0 5u 5meg 4u)
 icmd 0 vcm pwl(0 0 6u 0 6.01u 3u 7u 3u 7.01u -3u 7.9u -3u 7.91u 0)
+* held load: a second cell, en high and rdy held low by the bench, so its followers stay in the
+* hold; the DC sweeps after the transient push and pull 15 uA at vzk and at vzh
+vs5 vdd5 0 {vdd}
+iiref5 0 iref5 dc 10u
+xl iref5 vdd5 rdy5 vcm5 vz5 vzh5 vzk5 vbn5 vbnc5 vbp5 vbpc5 iamp5 idac5 vdd5 0 bias
+vrdy5 rdy5 0 0
+viamp5 iamp5 0 {vdd-1.1}
+vidac5 idac5 0 {vdd-1.2}
+ildk 0 vzk5 dc 0
+ildh 0 vzh5 dc 0
 .control
 set num_threads=1
-save xb.vzi xb.vr vzh rel vcm vz vzk vbn vbnc vbp vbpc en rdy node1 node2 vs#branch vun#branch vup#branch vmia#branch vidac#branch
+save xb.vzi xb.vr vzh rel vcm vz vzk vbn vbnc vbp vbpc en rdy node1 node2 vs#branch vun#branch vup#branch vmia#branch vidac#branch vzk5 vzh5
 tran 2n 10u 0 2n
 meas tran vcm_v avg v(vcm) from=3.5u to=4u
 meas tran vzi_v avg v(xb.vzi) from=3.5u to=4u
@@ -147,5 +157,12 @@ let a = 500*(vcm_max - vcm_min)
 echo "vcm_ripple_mv = $&a"
 let a = 1000*(vcm_p - vcm_m)
 echo "vcm_load_shift_mv = $&a"
+* held load shift, the larger of the two signs
+dc ildk -15u 15u 15u
+let a = 1000*vecmax(abs(v(vzk5) - v(vzk5)[1]))
+echo "vzk_load_mv = $&a"
+dc ildh -15u 15u 15u
+let a = 1000*vecmax(abs(v(vzh5) - v(vzh5)[1]))
+echo "vzh_load_mv = $&a"
 .endc
 .end

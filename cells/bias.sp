@@ -93,13 +93,14 @@ xrzs vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 *
 * --- az and ah: single-stage followers (NMOS pair, PMOS mirror, output at the mirror's copy),
 *     vz = vzi and vzh = vzi. Each load is its own compensation: az drives only vz with the 41 pF
-*     (OTA gates, no DC current), ah the node-2 hold (4.6 pF through the hold gate) and 0.5 pF.
+*     (OTA gates, no DC current), ah the node-2 hold (4.6 pF through the hold gate) and 5.5 pF.
 *     The first release's two-stage Miller follower drove both and had 33 deg at tt. Two
 *     followers, not one, because of the single stage's 1/gm output resistance (about 7 kOhm):
 *     the ~4 uA that the held node 2 draws between rdy and rel would move vz with it, and vz
 *     moving feeds OTA2, CDU3 and node 2 again (a positive loop of gain near one). The pair at
-*     L = 2 and a wide PMOS mirror keep the offset from the single stage's unequal drain voltages
+*     L = 2 and a wide PMOS mirror keep az's offset from the single stage's unequal drain voltages
 *     to -3.5 mV at tt and -6 mV at ss_cold (-9.6 and -23 mV with L = 1 and a W = 8 L = 2 mirror).
+*     ak and ah are sized for their hold tails below, and take the shorter devices' offset.
 *     ak takes vz, not vzi, as its input: at ss_hot vz still lags vzi by 30 mV when rdy rises,
 *     and node 1 held 72 mV above vz put a 24 uA spike on io2 as the tails came in (phase bench);
 *     from vz the spike is 16 uA. The hold current cannot reach vz through a gate. ah stays on
@@ -112,12 +113,13 @@ xazla azda azda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.5
 xazlb vz azda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror output, drives vz
 xahg ahta bstb aht0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up
 xaht aht0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ tail 4 x unit 10 uA: the hold's 4 uA within ~30 mV
-xaha vzh vzh ahta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, feedback side, drain at the output
-xahb ahda vzi ahta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, input side
-xahla ahda ahda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror diode 5 uA
-xahlb vzh ahda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror output, drives vzh
-* vzh keeps 0.5 pF of its own, so that with node 2 released its loop crosses near 40 MHz
+xaha vzh vzh ahta vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20  $ pair, feedback side, drain at the output; 20 short units: gm near weak inversion at the hold tail
+xahb ahda vzi ahta vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20  $ pair, input side, as xaha
+xahla ahda ahda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12  $ mirror diode 5 uA; wide and short: at the hold tail's 95 uA it leaves the pair 0.16 V of V_DS at ss_cold
+xahlb vzh ahda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12  $ mirror output, drives vzh; as xahla
+* vzh keeps 5.5 pF of its own, as vzk (xakd)
 xahc vzh vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xahd vss vzh vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10  $ vzh decoupling, about 5 pF, as xakd
 * vz start boost: the follower slews the 41 pF at only 10 uA. While armed, with vbp up and vz still
 * below the okz threshold, two wide PMOS sources at vbp (about 40 uA) charge vz straight.
 xbzi1 okzb okz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
@@ -140,13 +142,42 @@ xazd vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=
 *     node 1 (4.6 pF, near-zero DC: gm1 and gm2 kick currents cancel) until rel, and xakcc after ---
 xakg akta bstb akt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid): the output is not pulled toward a false vzi
 xakt akt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ tail 4 x unit 10 uA: loop gain above one with node 1 held and the tails closed
-xaka vzk vzk akta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, feedback side, drain at the output
-xakb akda vz akta vss sky130_fd_pr__nfet_01v8 w=14.4 l=2 ad=4.176 as=4.176 pd=29.38 ps=29.38  $ pair, input side 1.8x wider: the kick
-xakla akda akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror diode 2.5 uA
-xaklb vzk akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror output, drives vzk
-* With node 1 released, vzk carries only its own junctions; 0.5 pF keeps the loop's crossing
-* (gm / C, about 20 MHz) below the mirror pole.
+xaka vzk vzk akta vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20  $ pair, feedback side, drain at the output; 20 short units: gm near weak inversion at the hold tail
+xakb akda vz akta vss sky130_fd_pr__nfet_01v8 w=14.4 l=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 m=20  $ pair, input side 1.8x wider: the kick; as xaka
+xakla akda akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12  $ mirror diode 5 uA; wide and short: at the hold tail's 95 uA it leaves the pair 0.16 V of V_DS at ss_cold
+xaklb vzk akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12  $ mirror output, drives vzk; as xakla
 xakcc vzk vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* The hold pair's gate (160 um2) couples the probe side straight into vzk: with 0.5 pF alone the
+* loop gain stayed above one up to 1 GHz (benches/stability.py). About 5 pF more, a gate
+* capacitor in L = 3 fingers for a channel corner above 1 GHz, puts the run-state crossing near 4 MHz.
+xakd vss vzk vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10  $ vzk decoupling, about 5 pF
+*
+* --- hold tails: until the loop nodes are released, their DC error currents (current-copy
+*     mismatch of the CDUs and OTAs, up to 13 uA) flow into vzk and vzh, and at 10 uA of tail
+*     (1/gm near 7 kOhm) 8 uA moved vzk by 60 mV, out of the okk window (phase bench, tt, one
+*     mismatch sample: rdy never rose). While held, ak and ah take about 180 uA more tail, so
+*     +-15 uA moves them by under 10 mV at every corner (benches/bias.sp). bias has no rel, so
+*     the hold tails stay on until a copy of the rel delay of cells/lahqo.sp, made 1.5 times
+*     slower, has run out after rdy. ---
+xhd1 hdb rdy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
+xhd2 hdb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+xhdu hdl hdb hdm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up as rel's, two L = 10 (the W = 0.42 L = 20 bin is bad at ss)
+xhdv hdm hdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, second half
+xhdd hdl hdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ reset at once when rdy falls
+xhdc vss hdl vss vss sky130_fd_pr__nfet_01v8 w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 1.5 x rel's capacitor: the hold tails outlast the hold at every corner
+xhd3 hdlb hdl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter, squares the ramp
+xhd4 hdlb hdl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+xhd5 late hdlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter: late high once the hold is over
+xhd6 late hdlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
+* hold = NOR(late, bst): no hold tail before vbp is up, as the main tails
+xhn1 hold late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down
+xhn2 hold bst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down
+xhp1 hn1 late vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
+xhp2 hold bst hn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
+xakx akx0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=45  $ ak hold tail, about 180 uA; short L keeps the vbn load small
+xakw akta hold akx0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ak hold tail switch
+xahx ahx0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=45  $ ah hold tail, as xakx
+xahw ahta hold ahx0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ah hold tail switch
 *
 * vzk start boost, as the vz one: ak slews node 1 at only 5 uA. One PMOS source at vbp (about
 * 10 uA) while vzk is below the okk threshold.

@@ -50,6 +50,33 @@ block. Figures name the bench that showed them.
   as its input; the spike fell to 16 uA and rdy kept its time. The node-2 follower stays on vzi,
   because from vz it held rdy back to 1.41 us at ss_hot.
 
+- **The oscillator never started in one mismatch sample** (phase bench at tt, seed 6 of 12). vzk
+  sat 91 mV above vz, outside the okk window, so rdy never rose. The held nodes collect a DC error
+  current from the current-copy mismatch of the CDUs and OTAs (node 1 from -12.9 to +11.6 uA over
+  the offset bench's 40 samples, node 2 from -5.9 to +8.3 uA), and the 10 uA single-stage
+  followers have about 7 kOhm of output resistance. Without a load the bias bench showed vzk - vz
+  = 25.8 +- 1.7 mV, and at +-5 uA vzk moved by 50 to 60 mV. Fix: while the nodes are held, ak
+  and ah take about 180 uA more tail through a switch, with pairs of 20 W = 8 L = 1 units and
+  wider mirrors. The new held-load figures of the bias bench (vzk_load_mv, vzh_load_mv, +-15 uA)
+  are 7.2 to 9.0 mV over the four corners. Before the fix the 10 uA followers could not carry
+  15 uA at all (1110 and 1826 mV at tt).
+- **The first hold tail was a third of its design value** (bias bench at tt). Ten W = 2 L = 0.5
+  units at vbn carried 41 uA, not the 120 uA that scaling the L = 2 unit predicts, and vzk moved
+  by 29.5 mV at +-15 uA. Fix: 45 units (about 180 uA).
+- **The hold pair ran out of V_DS at ss_cold** (bias bench). At the hold tail the W = 16 L = 1
+  mirror diode sat at 0.41 V, only 50 mV above the pair's tail node, so the input device was in
+  triode and vzk held only 11 mV above vz. Fix: a W = 16 L = 0.5 mirror of 12 units, whose diode
+  sits at 0.55 V.
+- **An L = 2 hold pair was in moderate inversion** (bias bench). Ten W = 8 L = 2 units at 90 uA
+  a side moved vzk by 10.0 to 11.8 mV and vzh by 10.4 to 13.0 mV at +-15 uA. Fix: 20 W = 8 L = 1
+  units a side. The shorter pair lowers the kick when not held (vzk - vz 20.7 mV at tt against
+  28.9 before); held, it is 24.6 mV at tt.
+- **The large hold pairs made vzk and vzh loops look unstable** (stability bench at tt: vzk_held
+  -18.8 deg, and no unity crossing in the vzk and vzh run loops). The feedback device's 160 um2 gate
+  coupled the probe straight into the 0.5 pF output, and the loop gain stayed above one up to
+  1 GHz. Fix: 5 pF of gate capacitance more on each output (W = 20 L = 3, ten fingers), with the
+  least margin of the six follower loops 89.6 deg at tt.
+
 ## dac
 
 - **The DAC seemed not to settle at the ss corners** (false 4 % jumps in the source current of
