@@ -311,6 +311,39 @@ mismatch row stays on the pending list.
   2.2 MHz that the CDTA designer found without amplitude control (a CDU input absorbs only
   +-20 uA while an OTA output can give I_T). Cause of the lost control not yet found.
 
+Second release, attempts at phase_mismatch and phase_amp. Each was run on the phase bench at tt
+over the same 12 mismatch samples; the sampled draws follow the device order, so a change that
+adds devices moves the draws and only the counts compare.
+
+1. Baseline, the first release's cells: 1 of 12 samples settle.
+2. Kept: the node DC servos acquire at ten times their corner for about 2 us after the release
+   (acq in cells/servo.sp). 4 of 12 settle.
+3. Not kept: the acquisition tail at L / 20 (twenty times): 3 of 12.
+4. Not kept: the servo actuators at 7 and 5 units instead of 4: the same samples settle.
+5. Not kept: the amplitude loop's hold released at the late copy of rel instead of rdy: worse,
+   several samples in the large state at 65 to 78 uA.
+6. Kept: delta's floor near -40 % (steering tail 0.15 I_T, pair 1 : 4, rz, cp and ci scaled to
+   the slope) and the large-state clamp tripped by qb's current instead of vint. 8 of 12 settle;
+   the nominal run gives 19.64 uA with 5.4 % overshoot, and the ampl bench at ss_cold 13.6 %
+   overshoot with delta_max 12.2 %.
+7. Not kept: delta from +33 to -40 %: the ampl bench overshoots 68.8 % at ss_cold and the phase
+   bench 31.9 % at ff_cold.
+8. Not kept: rz at L = 3 um (about a third): 50 to 92 % overshoot. rz at L = 1.3 um: 21 %
+   overshoot in the ampl bench at ss_cold.
+
+- **Cause of the spread: mismatch inside the CDTAs.** The cdta bench at tt over 10 mismatch
+  samples (run cdta_mm) gives beta from 0.92 to 1.07 (sigma about 4.5 %), alpha of the n path from
+  0.957 to 1.052 and Gm from 143 to 169 uS (sigma about 6 %, one sample at 61.6 uS). The delta
+  each sample needs to hold the amplitude therefore spreads with a sigma near 11 % around -10 %,
+  which the first release's -20 % floor could not cover. The rectifier's own error spreads from
+  -6.2 to +10 % (sigma about 5 %, its weak-inversion copies are small), and that spread sets the
+  settled amplitude's (16.5 to 20.6 uA in the samples that settle). The measured rz is about five
+  times the value the first cut was sized for (775 kOhm at tt, op deck), so the PI zero sits near
+  20 kHz and the envelope keeps drifting for about 8 us after it has nearly settled; a smaller rz
+  raises the start overshoot (attempt 8). The fix at the cause is more area or current in the OTA
+  and CDU mirror units, which costs excess phase that cdta_unshared_phase already misses; it needs
+  ota and cdu redrawn and is not done in this release.
+
 ## simulation time (whole oscillator at ff_cold)
 
 - **Every ff_cold run of the whole oscillator took about 6 times as long as at tt** (the second
