@@ -71,12 +71,12 @@ xi7n d7b d7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * --- copy: the output sinks I_T from a PMOS diode (48 fingers W=4 L=1: |Vgs| <= 1.25 V at 78 uA, ss_cold,
 *     leaving >= 0.4 V for the cells); a half-size copy feeds I_T/2 into an NMOS low-voltage cascode diode;
 *     three copies of twice its size sink I_T each. The copies' cascode gate vbcc is their own, not the
-*     vbnc bus: a narrow diode fed I_T/48 tracks the units' current over the codes, so the units sit at
+*     vbnc bus: eight narrow diodes fed I_T/6 track the units' current over the codes, so the units sit at
 *     0.12 to 0.18 V at ss_cold (code 64 to 255) and the OTA tails keep their headroom (design review R1). ---
 xpo o o vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48  $ output diode
 xpc vgc o vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24  $ copy I_T/2
-xpcb vbcc o vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one finger: I_T/48 into the cascode bias
-xncb vbcc vbcc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode bias diode: vbcc 0.80 to 0.91 V at ss_cold, code 64 to 255 (vbnc 0.93 V held the units at 0.19 V)
+xpcb vbcc o vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8  $ 8 fingers: I_T/6 into the cascode bias (one finger, I_T/48, charged vbcc too slowly at start-up)
+xncb vbcc vbcc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ cascode bias diode, 8 fingers at the one-finger density: vbcc 0.80 to 0.91 V at ss_cold, code 64 to 255 (vbnc 0.93 V held the units at 0.19 V)
 xnd nd1 vgc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ copy diode: 16 units W=4 L=2, 2.5 uA each at code 255 (W=2 left the knee 20 to 25 mV higher)
 xndc vgc vbcc nd1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ its cascodes W=4 L=0.5 at vbcc, as the copies'
 xit2b it2s vgc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32  $ it2: 32 units, I_T (separate instance per copy: the copies match)

@@ -101,6 +101,17 @@ block. Figures name the bench that showed them.
   the OTA tail runs at 0.19 V there (vz 1.208 V less the pair's V_GS and the splitter's drop at
   81 uA). The DAC cannot close this gap. The tail node has to rise at code 255 (vz in the bias
   cell, or the OTA's splitter and pair).
+- **The tails reached 2.5 times their current just as the loop was released** (phase bench at
+  ff_cold, its deck run again to 4 us with the DAC's nodes saved). The copies' cascode gate vbcc,
+  a single W = 0.42 diode fed I_T/48 (0.7 uA at code 70), charges the cascode gates of 112 units
+  and was still at 0.46 to 0.66 V, against 0.74 V settled, when the DAC's output came up. The
+  copy diode then drove vgc to 1.15 V (0.64 V settled) to push its current through a starved
+  cascode, and when vbcc caught up the three copies carried 79 to 83 uA for about 0.2 us. The
+  release fell inside that pulse, and io1 jumped to 26 uA within a cycle (38 uA with the smaller
+  ci below): that jump was the start overshoot at ff_cold (18.7 % in the phase bench at code
+  70). Fix: eight fingers of the bias diode fed I_T/6 (8 of the 48 output fingers), at the same
+  current density and so the same vbcc. The phase bench's overshoot fell to 11.8 % at ff_cold
+  and 4.5 % at tt (runs v8_ff_cold and v8_tt); it costs 7/48 I_T, about 5 uA at code 70.
 
 ## zcd
 
@@ -330,6 +341,19 @@ adds devices moves the draws and only the counts compare.
    bench 31.9 % at ff_cold.
 8. Not kept: rz at L = 3 um (about a third): 50 to 92 % overshoot. rz at L = 1.3 um: 21 %
    overshoot in the ampl bench at ss_cold.
+9. Kept: ci from 10 to 3.5 pF with rz as it was, so the PI zero's slow tail (rz ci) falls from
+   about 7.8 to 2.7 us at tt. Alone it gave 0.29 % overshoot at tt, 5.2 % at ss_cold and 0.13 %
+   at ss_hot in the phase bench, but 62 % at ff_cold against 18.7 % (runs ci_* and b_ffc): the
+   faster loop took the release pulse of the DAC's tails (## dac) harder. With that pulse mended
+   the phase bench reads 0.32 % at tt, 5.2 % at ss_cold, 0.14 % at ss_hot and 0.61 % at ff_cold
+   (runs vc_*), and 9 of the 12 samples give a figure (run vc_mm). The amplitude still spreads
+   from 17.1 to 22.7 uA over those nine, and the three others fail at the release: the nodes jump
+   by 30 to 60 mV within 50 ns (the held error currents, some 5 uA into node 2 in sample 3, let
+   go at once), io1 and io2 swing to 20 to 41 uA, and then the oscillation dies (two samples;
+   one restarts after 25 us) or runs into the large state (one). In the dead sample the loop
+   sits at its delta ceiling (tail 1 at 37 uA against 33 uA) with io2 carrying 7.6 uA of DC at a
+   node DC under 3 mV, an output offset of CDTA2 that the node servos do not sense (inferred
+   from those two figures; the OTA was not probed alone).
 
 - **Cause of the spread: mismatch inside the CDTAs.** The cdta bench at tt over 10 mismatch
   samples (run cdta_mm) gives beta from 0.92 to 1.07 (sigma about 4.5 %), alpha of the n path from
