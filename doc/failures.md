@@ -217,6 +217,13 @@ block. Figures name the bench that showed them.
   still falls into the large state at ss_cold (1.681 MHz) and ff_cold (115 uA peak at 5.68 MHz,
   now rejected by the settling check), and at ss_hot the hunting dies out after about 38 us at
   7.663 MHz.
+- **The amplitude loop overshot a reference step by 34 % at tt** (bench refstep, run vr_tt, after
+  ci went to 3.5 pF; limit 25 %). The envelope reached its new level within 0.5 us and overshot
+  it, then crept up for over 10 us. ci at 5 pF gave 31.6 % (run x5_rs_tt) and rz at L = 6 um
+  24.5 % (run rz_rs_tt); cp from 0.4 to 0.2 pF, which moves the ripple pole from about 0.5 to
+  1 MHz, gave 17.8 % at tt, 19.2 % at ff_cold and 51.6 % at ss_cold against 56.6 % (runs cp_*,
+  vr_ssc), and the phase bench's start overshoot 1.2 % at ss_cold. Fix: cp 0.2 pF; the ripple
+  rises from 1.1 to 2.0 % at ss_cold (bench ampl). ss_cold still misses.
 
 ## cdta
 
