@@ -33,7 +33,7 @@
 * floor samples ran into the large state. The top stays near +12 %: a +33 % top let the start
 * wind up and overshoot by 69 % at ss_cold (block bench). The
 * dn diode is cascoded so that its V_DS is near the tail's. The pair runs in weak inversion.
-* Loop: unity gain ~0.3 MHz, zero ~0.1 MHz, ripple pole ~2 MHz (design values at tt).
+* Loop at tt: zero ~90 kHz, ripple pole ~1.5 MHz (from rz, ci and cp; the crossing was not measured).
 *
 .subckt ampl ipk_p ipk_n ita itail1 iref_amp en rdy vcm vbn vbnc vbp vbpc vdd vss
 * --- logic: enb = not en, rdyb = not (rdy and en)
@@ -79,9 +79,9 @@ xpc1 pc1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1
 xpc2 rn rdyb pc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on after rdy
 xcr rn vss sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF: ramp ~11 mV/us (2.9 pF gave 10 % overshoot in the whole oscillator at tt)
 * --- integrator (PI): vint = cp || (rz + ci)
-xcp vint vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: ripple pole ~1 MHz with the measured rz at tt; 0.4 pF gave 34 % step overshoot at tt (bench refstep), ripple 2.0 % at ss_cold
-xrz vint vdd vi2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode: 775 kOhm at tt, 1.25 MOhm ss_cold, 979 kOhm ss_hot, 627 kOhm ff_cold (op deck, source at 0.94 V: body effect; not the ~160 kOhm once written here). rz, cp and ci scale with the steering slope
-xci vi2 vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.5 pF: zero ~60 kHz with the measured rz; 10 pF put it near 20 kHz and the envelope drifted for some 8 us (doc/failures.md)
+xcp vint vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: ripple pole ~1.5 MHz; 0.4 pF gave 34 % step overshoot at tt (bench refstep), ripple 2.0 % at ss_cold
+xrz vint vdd vi2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, about 520 kOhm at tt (L = 8.9 measured 775 kOhm tt, 1.25 MOhm ss_cold, 627 kOhm ff_cold, op deck; scaled by length). L = 8.9 overshot a reference step by 52 % at ss_cold, L = 4 raised the start overshoot at ff_cold to 8.7 %
+xci vi2 vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.5 pF: zero ~90 kHz; 10 pF with L = 8.9 put it near 20 kHz and the envelope drifted for some 8 us (doc/failures.md)
 xs1 vint rdyb vcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ preset: vint = vcm before rdy
 xs2 vi2 rdyb vcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ preset of ci
 * --- output: ita diode and copies

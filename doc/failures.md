@@ -223,7 +223,18 @@ block. Figures name the bench that showed them.
   24.5 % (run rz_rs_tt); cp from 0.4 to 0.2 pF, which moves the ripple pole from about 0.5 to
   1 MHz, gave 17.8 % at tt, 19.2 % at ff_cold and 51.6 % at ss_cold against 56.6 % (runs cp_*,
   vr_ssc), and the phase bench's start overshoot 1.2 % at ss_cold. Fix: cp 0.2 pF; the ripple
-  rises from 1.1 to 2.0 % at ss_cold (bench ampl). ss_cold still misses.
+  rises from 1.1 to 2.0 % at ss_cold (bench ampl). With cp at 0.2 pF, rz at L = 6 um gave
+  14.2 % at tt, 17.1 % at ff_cold and 39.8 % at ss_cold, and the start overshoot 0.74 % at
+  ss_cold and 0.65 % at ff_cold (runs rc_*); L = 4 um gave 29.0 % at ss_cold but 21.8 % at
+  ff_cold and 8.7 % start overshoot there (runs r4_*). Fix: rz at L = 6 um. ss_cold still
+  misses: a smaller rz suits the slow corner and a larger one ff_cold.
+- **No step figure at ss_hot: the envelope creeps for some 20 us after the start** (bench
+  refstep, runs vr_ssh and rc_ss_hot: 18.0 to 19.0 uA between 13 and 24 us). The soft start's
+  series device runs in weak inversion, so the reference leaves the ramp for the target over
+  several n U_T of the 11 mV/us ramp. A ramp capacitor of 2.2 pF instead of 4.4 pF gave 3.0 %
+  at ss_hot, settled, but a start overshoot of 30.7 % at ff_cold and 7.1 % at tt (runs
+  cr_rs_ssh, cr_ph). Not fixed: the ramp stays at 4.4 pF; a ramp that speeds up once the
+  oscillation has started is the next candidate.
 
 ## cdta
 
