@@ -2,8 +2,8 @@
 * Run 1 (closed loop, mode 0, f0 = 5 MHz): en at 0.1 us, rdy at 1.6 us; the envelope A (internal
 *   peak, uA) obeys d(ln A)/dt = (delta - deq)*w0/2 with delta = itail1/ita - 1 from the cell,
 *   starting from the 4 uA kick; ipk_p/ipk_n get +-A sin(2 pi f t). Prints t90_us,
-*   overshoot_pct, delta_pct, amp_ua, ripple_pct, idd_ua, ref_ua (the reference sink, target
-*   0.1989 uA), vpin_mv (pin swing, peak).
+*   overshoot_pct, delta_pct, amp_ua, ripple_pct, idd_ua, ref_ua (the reference sink, the sum of
+*   its 7 fingers, target 0.1989 uA), vpin_mv (pin swing, peak).
 * Run 2 (open loop, mode 1, 5 MHz): rdy at 5 us; A = 10 uA (rect_err_pct: the rectified current
 *   into vint, integrator held, against (2/pi)*10 uA/32), then 14 uA from 5 us (delta_min_pct at
 *   24 us; 14 uA keeps m1 above zero current, so the inputs stay regulated: vpin12_mv), then 0
@@ -48,8 +48,9 @@ cpn ipk_n 0 50f
 xa ipk_p ipk_n ita itail1 iref_amp en rdy vcm vbn vbnc vbp vbpc vdd 0 ampl
 .control
 set num_threads=1
-save v(amp) v(dl) i(vdd) v(ipk_p) @m.xa.xmo1.msky130_fd_pr__nfet_01v8[id]
+save v(amp) v(dl) i(vdd) v(ipk_p) @m.xa.xmo1.msky130_fd_pr__nfet_01v8[id] @m.xa.xmo2.msky130_fd_pr__nfet_01v8[id] @m.xa.xmo3.msky130_fd_pr__nfet_01v8[id] @m.xa.xmo4.msky130_fd_pr__nfet_01v8[id] @m.xa.xmo5.msky130_fd_pr__nfet_01v8[id] @m.xa.xmo6.msky130_fd_pr__nfet_01v8[id] @m.xa.xmo7.msky130_fd_pr__nfet_01v8[id]
 tran 2n 30u 0 2n uic
+let irf = @m.xa.xmo1.msky130_fd_pr__nfet_01v8[id]+@m.xa.xmo2.msky130_fd_pr__nfet_01v8[id]+@m.xa.xmo3.msky130_fd_pr__nfet_01v8[id]+@m.xa.xmo4.msky130_fd_pr__nfet_01v8[id]+@m.xa.xmo5.msky130_fd_pr__nfet_01v8[id]+@m.xa.xmo6.msky130_fd_pr__nfet_01v8[id]+@m.xa.xmo7.msky130_fd_pr__nfet_01v8[id]
 meas tran t90 when v(amp)=9 rise=1
 meas tran apk max v(amp) from=1.6u to=30u
 meas tran aset avg v(amp) from=25u to=30u
@@ -57,7 +58,7 @@ meas tran dset avg v(dl) from=25u to=30u
 meas tran dmx max v(dl) from=29u to=30u
 meas tran dmn min v(dl) from=29u to=30u
 meas tran ion avg i(vdd) from=25u to=30u
-meas tran iref avg @m.xa.xmo1.msky130_fd_pr__nfet_01v8[id] from=25u to=30u
+meas tran iref avg irf from=25u to=30u
 meas tran vppk max v(ipk_p) from=25u to=30u
 meas tran vpmn min v(ipk_p) from=25u to=30u
 let t90_us = 1e6*(t90-0.1u)
@@ -66,7 +67,7 @@ let delta_pct = 100*dset
 let amp_ua = aset
 let ripple_pct = 100*(dmx-dmn)/2
 let idd_ua = -1e6*ion - 1e6*31e-6
-let ref_ua = 7e6*iref
+let ref_ua = 1e6*iref
 let vpin_mv = 1e3*(vppk-vpmn)/2
 print t90_us overshoot_pct delta_pct amp_ua ripple_pct idd_ua ref_ua vpin_mv
 reset

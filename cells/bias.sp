@@ -22,14 +22,14 @@ xie1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 *
 * --- reference: the bench's 10 uA into four unit diodes (each nfet W=2 L=2 at 2.5 uA = the vbn law).
 *     Always on: the bench keeps pushing iref while en is low. ---
-xr iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ unit diodes, m copies of the unit (the kit's W-scaling is poor)
+xr iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ unit diodes, m copies of the unit (the kit's W-scaling is poor)
 xsn vbn en iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pass to the vbn bus; on with en high (vbn < 0.8 V, Vgs >= 0.9 V)
 xpn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbn to vss when en is low
 *
 * --- vbp: four pfet W=4 L=2 diodes at 10 uA (4 x 2.5 uA, the unit law), sunk by four unit nfets;
 *     10 uA and the slew boost below let the vbp bus (9.2 pF of PMOS gates) settle within the rdy budget. ---
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ PMOS unit diode, 2.5 uA each
-xbps vbpk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ unit sink on the reference diode (valid before vbn is charged), uncascoded
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ PMOS unit diode, 2.5 uA each
+xbps vbpk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ unit sink on the reference diode (valid before vbn is charged), uncascoded
 xbpk vbp en vbpk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch: the vbp sinks off when en is low
 xpp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbp to vdd when en is low
 * slew boost (start-up: 9.2 pF of PMOS gates on the bus): 12 more unit sinks (30 uA) pull vbp down
@@ -43,7 +43,7 @@ xbe3 bn1 pk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd
 xbe4 bst armb bn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
 xbe5 bstb bst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bstb inverter: the vz, vzk buffers wait for vbp (their input vzi is not valid before)
 xbe6 bstb bst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bstb inverter
-xbbs vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12  $ 12 unit sinks: boost 30 uA
+xbbs vbbk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12 mult=12  $ 12 unit sinks: boost 30 uA
 xbbk vbp bst vbbk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ boost switch
 *
 * --- vbpc: bus law, pfet W=0.84 L=2 diode at 2.5 uA (holds the PMOS unit's |V_DS| near 0.2 V) ---
@@ -54,8 +54,8 @@ xppc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 *
 * --- vbnc: bus law, nfet W=0.42 L=2 diode at 2.5 uA (holds the NMOS unit's V_DS near 0.18 V); four
 *     diode-source pairs (10 uA): 2.9 pF of cascode gates charge in ~0.3 us ---
-xbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4  $ narrow diode at 2.5 uA: Vgs above the cascode's by the unit's V_DS
-xbncs vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ PMOS unit source 2.5 uA
+xbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4  $ narrow diode at 2.5 uA: Vgs above the cascode's by the unit's V_DS
+xbncs vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ PMOS unit source 2.5 uA
 xpnc vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbnc to vss when en is low
 *
 * --- iamp: cascoded sink of 10 uA, the amplitude loop's reference. Four units of W=2 L=1.81: under
@@ -89,7 +89,7 @@ xpy y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * not to vss: a cap from y to vss delayed the loop at start-up and vzi rose to 1.7 V at ss_cold.
 xlc y s sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrz vzi vzi s vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of the OTA pair device, 10 uA
-xrzs vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ PMOS unit 2.5 uA, four units: 10 uA
+xrzs vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ PMOS unit 2.5 uA, four units: 10 uA
 *
 * --- az and ah: single-stage followers (NMOS pair, PMOS mirror, output at the mirror's copy),
 *     vz = vzi and vzh = vzi. Each load is its own compensation: az drives only vz with the 41 pF
@@ -106,20 +106,20 @@ xrzs vzi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 *     from vz the spike is 16 uA. The hold current cannot reach vz through a gate. ah stays on
 *     vzi, because from vz it held rdy back to 1.41 us at ss_hot. ---
 xazg azta bstb azt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid)
-xazt azt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ tail 4 x unit 10 uA: slew and gm for the 41 pF
+xazt azt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ tail 4 x unit 10 uA: slew and gm for the 41 pF
 xaza vz vz azta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, feedback side, drain at the output; weak inversion
 xazb azda vzi azta vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, input side
 xazla azda azda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror diode 5 uA
 xazlb vz azda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror output, drives vz
 xahg ahta bstb aht0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up
-xaht aht0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ tail 4 x unit 10 uA: the hold's 4 uA within ~30 mV
-xaha vzh vzh ahta vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20  $ pair, feedback side, drain at the output; 20 short units: gm near weak inversion at the hold tail
-xahb ahda vzi ahta vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20  $ pair, input side, as xaha
-xahla ahda ahda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12  $ mirror diode 5 uA; wide and short: at the hold tail's 95 uA it leaves the pair 0.16 V of V_DS at ss_cold
-xahlb vzh ahda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12  $ mirror output, drives vzh; as xahla
+xaht aht0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ tail 4 x unit 10 uA: the hold's 4 uA within ~30 mV
+xaha vzh vzh ahta vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20 mult=20  $ pair, feedback side, drain at the output; 20 short units: gm near weak inversion at the hold tail
+xahb ahda vzi ahta vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20 mult=20  $ pair, input side, as xaha
+xahla ahda ahda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12 mult=12  $ mirror diode 5 uA; wide and short: at the hold tail's 95 uA it leaves the pair 0.16 V of V_DS at ss_cold
+xahlb vzh ahda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12 mult=12  $ mirror output, drives vzh; as xahla
 * vzh keeps 5.5 pF of its own, as vzk (xakd)
 xahc vzh vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xahd vss vzh vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10  $ vzh decoupling, about 5 pF, as xakd
+xahd vss vzh vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10 mult=10  $ vzh decoupling, about 5 pF, as xakd
 * vz start boost: the follower slews the 41 pF at only 10 uA. While armed, with vbp up and vz still
 * below the okz threshold, two wide PMOS sources at vbp (about 40 uA) charge vz straight.
 xbzi1 okzb okz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
@@ -130,27 +130,27 @@ xbzn3 bz2 bstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xbzp1 bzg arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
 xbzp2 bzg okzb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
 xbzp3 bzg bstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
-xbzs bzs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ boost source, about 20 uA (not a matched unit)
+xbzs bzs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2  $ boost source, about 20 uA (not a matched unit)
 xbzw vz bzg bzs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ boost switch
 * vz decoupling: sixteen nfet gate capacitors W=30 L=10 (about 2.6 pF each, 41 pF in all; short
 * fingers keep the channel's RC corner near 300 MHz). The OTA references' gate capacitance couples
 * the pair sources' swing into vz: without decoupling vz carried 1.8 mV at 2f, which entered every
 * OTA as HD2 of -28 dBc on io1 (doc/failures.md). On the first release's two-stage follower,
 * whose output was inductive, it resonated (doc/failures.md); on az it is the dominant pole.
-xazd vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=16
+xazd vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=16 mult=16
 * --- ak buffer: as az, input device 1.8x wider: vzk = vz + ~30 mV (the start kick); its load is
 *     node 1 (4.6 pF, near-zero DC: gm1 and gm2 kick currents cancel) until rel, and xakcc after ---
 xakg akta bstb akt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid): the output is not pulled toward a false vzi
-xakt akt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ tail 4 x unit 10 uA: loop gain above one with node 1 held and the tails closed
-xaka vzk vzk akta vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20  $ pair, feedback side, drain at the output; 20 short units: gm near weak inversion at the hold tail
-xakb akda vz akta vss sky130_fd_pr__nfet_01v8 w=14.4 l=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 m=20  $ pair, input side 1.8x wider: the kick; as xaka
-xakla akda akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12  $ mirror diode 5 uA; wide and short: at the hold tail's 95 uA it leaves the pair 0.16 V of V_DS at ss_cold
-xaklb vzk akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12  $ mirror output, drives vzk; as xakla
+xakt akt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ tail 4 x unit 10 uA: loop gain above one with node 1 held and the tails closed
+xaka vzk vzk akta vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20 mult=20  $ pair, feedback side, drain at the output; 20 short units: gm near weak inversion at the hold tail
+xakb akda vz akta vss sky130_fd_pr__nfet_01v8 w=14.4 l=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 m=20 mult=20  $ pair, input side 1.8x wider: the kick; as xaka
+xakla akda akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12 mult=12  $ mirror diode 5 uA; wide and short: at the hold tail's 95 uA it leaves the pair 0.16 V of V_DS at ss_cold
+xaklb vzk akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12 mult=12  $ mirror output, drives vzk; as xakla
 xakcc vzk vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * The hold pair's gate (160 um2) couples the probe side straight into vzk: with 0.5 pF alone the
 * loop gain stayed above one up to 1 GHz (benches/stability.py). About 5 pF more, a gate
 * capacitor in L = 3 fingers for a channel corner above 1 GHz, puts the run-state crossing near 4 MHz.
-xakd vss vzk vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10  $ vzk decoupling, about 5 pF
+xakd vss vzk vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10 mult=10  $ vzk decoupling, about 5 pF
 *
 * --- hold tails: until the loop nodes are released, their DC error currents (current-copy
 *     mismatch of the CDUs and OTAs, up to 13 uA) flow into vzk and vzh, and at 10 uA of tail
@@ -174,9 +174,9 @@ xhn1 hold late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xhn2 hold bst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR pull-down
 xhp1 hn1 late vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
 xhp2 hold bst hn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NOR pull-up, series
-xakx akx0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=45  $ ak hold tail, about 180 uA; short L keeps the vbn load small
+xakx akx0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=45 mult=45  $ ak hold tail, about 180 uA; short L keeps the vbn load small
 xakw akta hold akx0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ak hold tail switch
-xahx ahx0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=45  $ ah hold tail, as xakx
+xahx ahx0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=45 mult=45  $ ah hold tail, as xakx
 xahw ahta hold ahx0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ah hold tail switch
 *
 * vzk start boost, as the vz one: ak slews node 1 at only 5 uA. One PMOS source at vbp (about
@@ -199,17 +199,17 @@ xbkw vzk bkg bks vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xdsw dv enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ divider off when en is low; wide: < 1 mV drop at 4 uA
 xd1 vr vr dv dv sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ upper diode: 0.1 uA at ss_cold (settles in ~50 ns; W=4 L=1 gave 1 nA, ~5 us), 4 uA at tt
 xd2 vss vss vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lower diode, identical to the upper one
-xct ctl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 2 x unit: 5 uA
+xct ctl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ tail 2 x unit: 5 uA
 xcl cdl vcm ctl vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, feedback side (left); wide so the tail keeps >= 0.15 V at ss_cold
 xcr cdr vr ctl vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair, reference side (right)
-xcpl cdl cdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5  $ left diode 2.5 uA (5 fingers of W=1: ratios exact)
-xcpm cdr cdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4  $ mirror of the left side, 0.8: 2.0 uA
+xcpl cdl cdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5  $ left diode 2.5 uA (5 fingers of W=1: ratios exact)
+xcpm cdr cdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ mirror of the left side, 0.8: 2.0 uA
 xcpr cdr cdr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ right diode: the remaining 0.5 uA, its low gain keeps this pole near 10 MHz
-xco vcm cdr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20  $ output x20 of the right diode: 10 uA
-xcs vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ output sink 4 x unit: 10 uA
+xco vcm cdr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20  $ output x20 of the right diode: 10 uA
+xcs vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ output sink 4 x unit: 10 uA
 xcpu cdr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output device off when en is low
 xcpd vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vcm to vss when en is low: the restart begins from a known state
-xcdc vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58 m=6  $ MOS decoupling 6 x 1000 um2 ~ 8.5 pF each: dominant pole and the 5 MHz hold
+xcdc vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58 m=6 mult=6  $ MOS decoupling 6 x 1000 um2 ~ 8.5 pF each: dominant pole and the 5 MHz hold
 *
 * --- rdy, self-timed. Eight checks, all high before rdy may rise:
 *     c       a replica tail unit (vbn, vbnc) mirrored against 80 % of a unit taken straight from
@@ -242,20 +242,20 @@ xasc arms vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9  $ ~0.2 pF
 * as four separate instances would): with one of each the
 * current ratio at c was 1.157 with a sigma of 4.7 % (40 DC mismatch samples), a window of 3.4
 * sigma; with four, 1.163 and 2.3 %, 7 sigma.
-xrr rr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ replica unit source, 4 units
-xrrc ra vbnc rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ replica unit cascode, 4 units
+xrr rr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ replica unit source, 4 units
+xrrc ra vbnc rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ replica unit cascode, 4 units
 xrsw rv armb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ check supply, off once rdy is set
-xra ra ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ mirror diode, 4 units
-xrb c ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ mirror output into c, 4 units
-xrs c iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=4  $ 0.8 x unit from the reference diode, 4 units
+xra ra ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ mirror diode, 4 units
+xrb c ra rv vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ mirror output into c, 4 units
+xrs c iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=4 mult=4  $ 0.8 x unit from the reference diode, 4 units
 xc1n cb c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xc1p cb c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
 xc2n okt cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter: okt high when c is high
 xc2p okt cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
 * okz: vz against vzi, high once vz > vzi - ~56 mV
-xqzt qzt vbn qzk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the az pair's
+xqzt qzt vbn qzk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ tail 5 uA, as the az pair's
 xqzk qzk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
-xqza qza vz qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ vz side, 3 units: window n Ut ln 3, about 56 mV at tt
+xqza qza vz qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3  $ vz side, 3 units: window n Ut ln 3, about 56 mV at tt
 xqzb qzb vzi qzt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzi side, as xazb
 xqzl1 qzb qzb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vzi side
 xqzl2 qza qzb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output: qza falls once vz side conducts more
@@ -263,9 +263,9 @@ xqzpu qza arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xqzi1 okz qza vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter: okz high when qza is low
 xqzi2 okz qza vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
 * okk: vzk against vzi, high once vzk > vzi + 30 mV - ~56 mV (the ak pair's 1 : 1.8, then 3 : 1)
-xqkt qkt vbn qkk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the ak pair's
+xqkt qkt vbn qkk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ tail 5 uA, as the ak pair's
 xqkk qkk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
-xqka qka vzk qkt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ vzk side, 3 units (xaka is one): window about 56 mV at tt
+xqka qka vzk qkt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3  $ vzk side, 3 units (xaka is one): window about 56 mV at tt
 xqkb qkb vzi qkt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ vzi side, as xakb
 xqkl1 qkb qkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode
 xqkl2 qka qkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
@@ -273,9 +273,9 @@ xqkpu qka arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xqki1 okk qka vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xqki2 okk qka vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
 * okc: vcm against vr, high once vcm > vr - ~51 mV
-xqct qct vbn qck vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA, as the vcm pair's
+xqct qct vbn qck vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ tail 5 uA, as the vcm pair's
 xqck qck arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
-xqca qca vcm qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3  $ vcm side, 3 units (xcl is one): vcm > vr - ~56 mV at tt
+xqca qca vcm qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3  $ vcm side, 3 units (xcl is one): vcm > vr - ~56 mV at tt
 xqcb qcb vr qct vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ vr side, as xcr
 xqcl1 qcb qcb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode
 xqcl2 qca qcb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
@@ -283,19 +283,19 @@ xqcpu qca arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xqci1 okc qca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xqci2 okc qca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
 * oyz: vz < vzi + ~56 mV; oyk: vzk < vzi + 30 mV + ~56 mV. With okz, okk a window.
-xqyt qyt vbn qyk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA
+xqyt qyt vbn qyk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ tail 5 uA
 xqyk qyk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
 xqya qya vz qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vz side, as xaza
-xqyb qyb vzi qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ vzi side, 3 units: window about 56 mV at tt
+xqyb qyb vzi qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3  $ vzi side, 3 units: window about 56 mV at tt
 xqyl1 qya qya vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vz side
 xqyl2 qyb qya vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output: qyb falls once the vzi side conducts more
 xqypu qyb arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qyb high (check failed) once disarmed (arms: slow, no kick into vzi)
 xqyi1 oyz qyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xqyi2 oyz qyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
-xqxt qxt vbn qxk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA
+xqxt qxt vbn qxk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ tail 5 uA
 xqxk qxk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
 xqxa qxa vzk qxt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzk side, as xaka
-xqxb qxb vzi qxt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=3  $ vzi side, 3 units (xakb is one)
+xqxb qxb vzi qxt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=3 mult=3  $ vzi side, 3 units (xakb is one)
 xqxl1 qxa qxa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vzk side
 xqxl2 qxb qxa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
 xqxpu qxb arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qxb high once disarmed (arms)
@@ -303,9 +303,9 @@ xqxi1 oyk qxb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xqxi2 oyk qxb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
 * okh: vzh > vzi - ~56 mV, as okz (vzh slews at 2 V/us and settles with a 40 ns time constant,
 * so one side suffices)
-xqht qht vbn qhk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ tail 5 uA
+xqht qht vbn qhk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ tail 5 uA
 xqhk qhk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
-xqha qha vzh qht vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ vzh side, 3 units
+xqha qha vzh qht vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3  $ vzh side, 3 units
 xqhb qhb vzi qht vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzi side
 xqhl1 qhb qhb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vzi side
 xqhl2 qha qhb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
@@ -317,12 +317,12 @@ xqhi2 okh qha vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * gates at vzi and a 2x mirror, so qv is high only while its diode side conducts, and it fails rather
 * than passes when starved. Its diode side carries what the okk pair's vzi side carries with vzk low
 * (5 uA in a W = 7.2 device, the highest source), so okv fails before any check is fooled.
-xqvt qvt vbn qvk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ tail 10 uA: 5 uA on each side
+xqvt qvt vbn qvk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ tail 10 uA: 5 uA on each side
 xqvk qvk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off, no kick into vzi)
 xqva qva vzi qvt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ diode side, as xqkb
 xqvb qv vzi qvt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ output side, as xqkb
 xqvl1 qva qva vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode, as xqkl1
-xqvl2 qv qva vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ mirror output x2: qv high with a 2 : 1 margin while the diode side conducts
+xqvl2 qv qva vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2  $ mirror output x2: qv high with a 2 : 1 margin while the diode side conducts
 xqvpu qv arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qv high once disarmed (the other checks fail then); a pull-down drew 83 uA through the pair and mirror
 xqvi1 qvb qv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xqvi2 qvb qv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter

@@ -41,5 +41,5 @@ xb2 out vs tb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xlc db db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xld out db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail: ntail vbn units of 2.5 uA set the range; their mismatch does not matter, so one device
-xtb tb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m={ntail} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb tb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m={ntail} mult={ntail} ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends servo

@@ -17,10 +17,10 @@ xie2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * --- input bias Ib = 8 PMOS units: 14.8 uA at tt (a cascoded unit gives 1.85 uA, not 2.5: the
 *     unit source runs at V_SD 0.27 V under its cascode), above the 10 uA input peak
 xsb sb enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ enable switch, ~10 mV drop
-xpb pb vbp sb vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2  $ Ib 2 fingers (equal W: kit W-scaling is poor)
-xpbc iin vbpc pb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2  $ cascode 2 fingers, keeps Ib flat at iin
+xpb pb vbp sb vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2  $ Ib 2 fingers (equal W: kit W-scaling is poor)
+xpbc iin vbpc pb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2  $ cascode 2 fingers, keeps Ib flat at iin
 * --- m1: sinks Ib + iin (4.8 to 24.8 uA); L=1 for output resistance and matching to m1c
-xm iin g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2  $ m1 2 fingers: gm ~ 0.35 mS at Ib in all
+xm iin g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2  $ m1 2 fingers: gm ~ 0.35 mS at Ib in all
 * --- regulating amplifier: NMOS pair at vcm (PMOS pair has no room at 1.7 V), 2.5 uA tail
 xa1 da iin ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, gm ~ 70 uS
 xa2 g vcm ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xa1 (sets iin - vcm offset)

@@ -114,13 +114,20 @@ renderings of the drawn cells).
 
 ## Mismatch runs
 
-The kit divides each device's mismatch term by sqrt(l w mult), so an instance written with m
-copies draws one error with the sigma of the m copies' sum. Each DAC bit is one instance, so each
-bit's current carries its right sigma and only the split of that error among the bit's units is
-lost, which no figure uses. Copies that must match each other (it2, it3 and ita, the mirror
-fingers of the rectifier and the OTA) are separate instances and draw separately. Draws follow
-the netlist's device order, so a sample number is not the same chip across two netlists: changes
-are compared by counts over the samples, never sample by sample.
+The kit draws each device's mismatch with a sigma divided by sqrt(l w mult), where mult is a
+parameter of the kit's device, not the instance multiplier m. An instance written with m = N and
+no mult therefore draws one error with the sigma of a single finger and applies it to all N: its
+sum came out sqrt(N) times too wide (a W = 4 L = 2 nfet at m = 16: 1.82 % against 0.33 % with
+mult = 16 and 1.54 % for one finger, 40 seeds of a mirror deck). Every m = N in the undrawn cells
+(bias, DAC, amplitude loop, comparator, servos, top) now carries mult = N, so a group of equal
+fingers draws the sigma of their sum. Before that change the DAC's copies (it2, it3 and ita, 32
+units each), its copy diode and the amplitude loop's mirrors drew single-unit sigmas; the first
+release's mismatch runs and run C4 used that netlist. In the phase bench at tt the settled
+amplitude over 10 of 12 samples spreads from 17.6 to 22.2 uA with mult and from 17.1 to 23.1 uA
+without (runs m_mm and f_mm, `signoff sim ... phase --corner tt --samples 12`). The drawn OTA, CDU and capacitor array are extracted finger by finger and draw
+each finger separately. Draws follow the netlist's device order, so a sample number is not the
+same chip across two netlists: changes are compared by counts over the samples, never sample by
+sample.
 
 ## Set up and run
 

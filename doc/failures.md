@@ -235,6 +235,33 @@ block. Figures name the bench that showed them.
   at ss_hot, settled, but a start overshoot of 30.7 % at ff_cold and 7.1 % at tt (runs
   cr_rs_ssh, cr_ph). Not fixed: the ramp stays at 4.4 pF; a ramp that speeds up once the
   oscillation has started is the next candidate.
+- **Every m = N instance drew the mismatch of a single finger** (mirror decks at tt: a W = 4 L = 2
+  nfet at m = 16 spread 1.82 % over 40 seeds, one finger 1.54 %, m = 16 with mult = 16 0.33 %).
+  The kit divides its mismatch term by sqrt(l w mult), and mult is the kit device's own
+  parameter, not the instance multiplier. The detector's error against its reference spread with
+  a sigma of 5.7 % over 30 samples (-10.4 to +14.5 %), partly from that: m1, qk, qd and the
+  reference diodes drew single-finger errors. Fix: mult = N beside every m = N in the undrawn
+  cells, and the reference's PMOS fingers at W = 8 L = 4 (four times the area at the same W/L,
+  so iref_amp stays near 0.67 V; copy sigma 2.7 to 1.4 %). With the fingers as separate
+  instances instead (branch hr, a fast deck of the bench's open-loop run, same draws as the
+  bench's samples), the spread fell to 4.2 % (16 samples, -5.2 to +11.4 %); what remains is
+  mostly m1's quarter copy and the 1:1 mn copy (about 2.3 and 2.1 %, mirror-deck estimates),
+  whose nodes hold the input loop's margin and n's speed. In the phase bench the settled
+  amplitude then spread from 17.6 to 22.2 uA over 10 of 12 samples, against 17.1 to 23.1 uA
+  (runs m_mm and f_mm): the drawn OTA and CDU, which were already extracted finger by finger,
+  carry most of the spread.
+- **32-finger qk and qd diodes with two output fingers made the start overshoot 37 % at ss_cold**
+  (branch hr, run hr_v1_ss_cold, against 13.7 %; 19.6 % against 11.2 % at ff_cold). Their copies
+  spread less (4.1 to 3.1 %), but the diode nodes carried twice the capacitance and lagged at the
+  start's low currents (inferred; the diode currents were not probed). Not kept.
+- **A longer target diode (L = 8 or 4 um) raised the start overshoot** (closed-loop run of the
+  ampl bench, ss models at -40 C and 1.8 V: 5.7 % at L = 2, 9.9 % at L = 8, 7.7 % at L = 4). Its
+  32 fingers at 28 nA each charge g1 slowly, so the target still rose while the soft start ran.
+  Not kept.
+- **The 9 MHz run of the ampl bench takes over 10 minutes in some mismatch samples at tt** (branch
+  hr), against under a minute at ss_cold and ff_cold. Not studied; a mismatch row on the ampl
+  bench would cost too much CI time while it lasts, so the detector's spread is judged in the
+  oscillator (row phase_amp).
 
 ## cdta
 
