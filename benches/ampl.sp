@@ -3,7 +3,7 @@
 *   peak, uA) obeys d(ln A)/dt = (delta - deq)*w0/2 with delta = itail1/ita - 1 from the cell,
 *   starting from the 4 uA kick; ipk_p/ipk_n get +-A sin(2 pi f t). Prints t90_us,
 *   overshoot_pct, delta_pct, amp_ua, ripple_pct, idd_ua, ref_ua (the reference sink, the sum of
-*   its 7 fingers, target 0.1989 uA), vpin_mv (pin swing, peak).
+*   its 7 fingers, target 0.2053 uA), vpin_mv (pin swing, peak).
 * Run 2 (open loop, mode 1, 5 MHz): rdy at 5 us; A = 10 uA (rect_err_pct: the rectified current
 *   into vint, integrator held, against (2/pi)*10 uA/32), then 14 uA from 5 us (delta_min_pct at
 *   24 us; 14 uA keeps m1 above zero current, so the inputs stay regulated: vpin12_mv), then 0
@@ -13,6 +13,10 @@
 .include ../cells/bias.sp
 .include ../cells/ampl.sp
 .param vdd=1.8
+* Every node 1 TOhm to ground: after the uic start the clamp's sense node qbd and comparator
+* node kn carry almost no current, and without it ngspice took some 35 Newton iterations a point
+* and over 10 minutes for one run (a few pA against the 29 nA target fingers)
+.option rshunt=1e12
 .param it=31u f0=5e6 deq=-0.05 w0=31.4159265e6
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
@@ -98,7 +102,8 @@ reset
 alter vmode dc=1
 alter vfr dc=9e6
 save @m.xa.xqo.msky130_fd_pr__pfet_01v8[id] @m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id] @m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
-tran 1n 5u 0 1n uic
+* 2 ns steps, as run 3 (55 points a cycle at 9 MHz)
+tran 2n 5u 0 2n uic
 let irt = @m.xa.xqo.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
 meas tran irect avg irt from=2u to=4.8u
 let rect_err_9m_pct = 100*(abs(irect)/(10e-6*2/pi/32) - 1)

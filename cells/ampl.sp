@@ -15,8 +15,8 @@
 * the copy's gain was 5 % low). Both halves: |i|/2 into qk_p, qk_n and qd; 1/16 copies of each
 * source |i|/32 into vint (0.199 uA mean at 10 uA peak).
 * Reference: iref_amp (10 uA sunk by the bias cell) in a PMOS diode of 11 equal fingers; one
-* finger (0.909 uA) into an NMOS diode of 32 equal fingers; a 7-finger copy (0.1989 uA = 10 uA *
-* (7/11) / 32, 7/11 standing for 2/pi) sinks from vint through the series NMOS mr, whose gate
+* finger (0.909 uA) into an NMOS diode of 31 equal fingers; a 7-finger copy (0.2053 uA = 10 uA *
+* (7/11) / 31, 7/11 standing for 2/pi, 31 for 32 to centre io1 over the corners) sinks from vint through the series NMOS mr, whose gate
 * ramps after rdy (soft start): the chain carries min(target, ramp), so the final value is the
 * mirror ratio alone. mr sits above the target mirror (drain side), so the mirror's sources are
 * at vss. mr's gate is preset (before rdy) to the gate of a wide replica fed 2.7 uA, enough to
@@ -58,18 +58,19 @@ xpg vgk vbp sg vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 xrk vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16  $ replica of mk, 16 fingers
 xrd nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ replica of mn, 16 fingers
 xgoff vgk enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vgk low when disabled
-* --- reference: 10 uA * (7/11) / 32 = 0.1989 uA, from equal fingers only
+* --- reference: 10 uA * (7/11) / 31 = 0.2053 uA, from equal fingers only
 xpr iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=11 mult=11  $ 10 uA diode, 11 fingers; W = 8 L = 4: four times the area of W = 4 L = 2 at the same W/L (iref_amp stays near 0.67 V), copy sigma 2.7 to 1.4 %
 xpr0 g1 iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger: 0.909 uA
-xmt g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32  $ target diode 32 fingers (28 nA each)
+xmt g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=31 mult=31  $ target diode 31 fingers (29 nA each); 32 left io1 at 18.98 to 19.91 uA over the corners at their 5 MHz codes, 31 at 19.61 to 20.58 (phase bench, runs a_* and t_*)
 xmtc g1 vbnc g1s vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ cascode of the target diode (4.5x the copy cascode, as the currents)
-xmo1 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target copy finger 1 of 7: 0.1989 uA in all
-xmo2 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target copy finger 2 of 7: 0.1989 uA in all
-xmo3 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target copy finger 3 of 7: 0.1989 uA in all
-xmo4 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target copy finger 4 of 7: 0.1989 uA in all
-xmo5 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target copy finger 5 of 7: 0.1989 uA in all
-xmo6 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target copy finger 6 of 7: 0.1989 uA in all
-xmo7 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ target copy finger 7 of 7: 0.1989 uA in all
+* target copy, 7 separate fingers: 0.2053 uA in all
+xmo1 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo2 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo3 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo4 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo5 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo6 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo7 ys g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoc y vbnc ys vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode of the copy: its fingers see the diode fingers Vds (weak-inversion DIBL gave +7 %)
 xmr vint rn y vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp device, in series above the target (min of the two)
 xprp d0 iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3  $ preset current 3 fingers (0.909 uA each): charges xcr before rdy

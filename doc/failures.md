@@ -258,10 +258,15 @@ block. Figures name the bench that showed them.
   ampl bench, ss models at -40 C and 1.8 V: 5.7 % at L = 2, 9.9 % at L = 8, 7.7 % at L = 4). Its
   32 fingers at 28 nA each charge g1 slowly, so the target still rose while the soft start ran.
   Not kept.
-- **The 9 MHz run of the ampl bench takes over 10 minutes in some mismatch samples at tt** (branch
-  hr), against under a minute at ss_cold and ff_cold. Not studied; a mismatch row on the ampl
-  bench would cost too much CI time while it lasts, so the detector's spread is judged in the
-  oscillator (row phase_amp).
+- **The 9 MHz run of the ampl bench took over 10 minutes at tt and ss_hot** (branch hr, and run
+  p_ampl on the main line, still running after 12 minutes), against under a minute at ss_cold and
+  ff_cold. Counted with ngspice's rusage on its first 300 ns: 108922 Newton iterations for 3102
+  points at 1 ns steps, 988 for 197 at 2 ns; with the large-state clamp's switch removed, 1309.
+  After the uic start the clamp's sense node qbd and its comparator node kn carry almost no
+  current until the steering tail is up; with the target at 31 fingers the 46 us run at ff_cold
+  stalled the same way (run q_ampl). Fix: every node of the bench 1 TOhm to ground (ngspice's
+  rshunt; 1343 iterations for the same 300 ns) and 2 ns steps in the 9 MHz run, as in the 2.5
+  MHz run. The detector's spread stays judged in the oscillator (row phase_amp).
 
 ## cdta
 
