@@ -34,53 +34,54 @@ top). Logic: `rtl/trim_search.sv`. Benches: `benches/`. Measurements: `tools/wav
 
 ## Results
 
-The second release's figures come from the clean-clone run named **C4** here: `.ci/run` on a
-clone of commit b7b6437 with an empty HOME, 2026-12-24, which took 30.3 minutes (make test 1803
-s, of which the oscillator's sign-off took 1743 s). This commit differs from it only in the
-pending list and documents. Every oscillator bench simulates the extracted OTA, CDU and capacitor
-array (capacitance only) and the schematics of the bias cell, DAC, amplitude loop, comparator and
-servos, with wire-load estimates between the blocks. A value outside its limit is marked
-**miss**; every row that misses or gives no value is on the pending list.
+The second release's figures come from the clean-clone run named **C5** here: `.ci/run` on a
+clone of commit 95c9ed0 with an empty HOME, 2026-12-25, which took 51.8 minutes (the oscillator's
+sign-off 3037 s; over the 45-minute bound, see the pending list). It failed on one item only, the
+DAC fault's patch, which no longer applied to the DAC's new lines; the patch was remade and its
+fault is caught (dac_copy 13.9 to 23.5 % over the corners, `signoff sim ... dac` on a patched
+copy). This commit differs from C5 in that patch, the pending list and documents. Every oscillator
+bench simulates the extracted OTA, CDU and capacitor array (capacitance only) and the schematics
+of the bias cell, DAC, amplitude loop, comparator and servos, with wire-load estimates between
+the blocks. A value outside its limit is marked **miss**; every row that misses or gives no value
+is on the pending list.
 
 The trim bench gives these figures at each corner, from a search closed round the transistors.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| f_trim, MHz (4.925 to 5.075) | 5.005 (code 66) | 4.996 (code 68) | 5.009 (code 107) | 4.988 (code 35) |
-| thd, dBc (at most -34) | -47.0 | -47.4 | -42.9 | -49.0 |
-| phase, deg (+-3) | 2.25 | 2.08 | 2.32 | 2.19 |
-| start_time, us (at most 20) | 5.41 | 4.88 | 9.22 | 3.26 |
-| start_overshoot, % (at most 10) | 5.4 | 4.4 | 0.4 | **12.1 miss** |
-| amplitude, uA (19 to 21) | 19.50 | 19.90 | 20.27 | **18.86 miss** |
-| io2/io1, dB (+-1) | -0.14 | -0.13 | -0.12 | -0.16 |
-| idd, mA (at most 1.2, tt only) | 1.160 | 1.130 | 1.366 | 0.997 |
-| t_rdy, us (at most 1.5) | 0.71 | 0.80 | 1.07 | 0.63 |
+| f_trim, MHz (4.925 to 5.075) | 5.005 (code 66) | 5.001 (code 68) | 5.006 (code 106) | 5.011 (code 36) |
+| thd, dBc (at most -34) | -45.9 | -47.7 | -43.2 | -45.1 |
+| phase, deg (+-3) | 2.27 | 2.09 | 2.31 | 2.20 |
+| start_time, us (at most 20) | 6.40 | 5.53 | 9.19 | 1.69 |
+| start_overshoot, % (at most 10) | -0.07 | 0.41 | -0.02 | 0.23 |
+| amplitude, uA (19 to 21) | 20.23 | 20.11 | 20.64 | 19.67 |
+| io2/io1, dB (+-1) | -0.14 | -0.14 | -0.12 | -0.17 |
+| idd, mA (at most 1.2, tt only) | 1.171 | 1.140 | 1.380 | 1.007 |
+| t_rdy, us (at most 1.5) | 0.66 | 0.70 | 0.89 | 0.63 |
 
-Other figures of run C4:
+Other figures of run C5:
 
-- Tuning range (bench range): code 0 gives 2.59, 2.54 and 3.25 MHz at tt, ss_cold and ff_cold;
-  code 255 gives 9.52 MHz at tt but **1.69 MHz at ss_cold and 5.68 MHz at ff_cold (miss)**, and
-  no settled record at ss_hot.
-- Mismatch (40 samples at tt, code 70): rdy rises in every sample (0.92 to 1.01 us), but only 6
-  of 40 phase runs give a figure (2.17 to 2.79 deg). In 32 the envelope is still drifting at 36
-  us while the node DCs settle; one does not oscillate.
-- Offsets (bench offset, 40 samples): node 1 -12.85 to 11.57 uA (**miss** of the +-12 uA row in
-  one sample), node 2 -5.94 to 8.30 uA (**miss** of +-7 uA in one sample).
-- Loop stability (bench stability, every loop opened with its loading kept): the rectifier inputs
-  have 37.8, 40.1, 42.9 and 31.5 deg at tt, ss_cold, ss_hot and ff_cold (**miss**, at least 45);
-  every other loop has 48.6 deg or more (the comparator's, at ff_cold), the servos 90.9 to
-  92.4 deg.
-- Start from a supply ramp (bench ramp): 2.81 us at tt, 7.80 at ss_hot and 0.04 at ff_cold after
-  the ramp; no settled record at ss_cold. Amplitude loop step (bench refstep): 9.1 % at ss_hot,
-  **35.6 % at ff_cold**, no settled record at tt and ss_cold. Recovery from the large state
-  (bench recover): no value at any corner.
-- CDTA block bench on the extracted cells: unshared phase 1.92 to 2.49 deg (**miss**, 1.6), HD3
-  -49.8 dBc or better, input impedance 816 Ohm or less, tail margins 6.3 mV at ss_cold and -80.1
-  mV at ss_hot's code-255 tail (**miss**, 50 mV).
-- Drawn cells (signoff/caps.toml, cdu.toml, ota.toml): drc, lvs and pex pass, each cell's row is
-  met at every corner, and the caps layout fault is caught by lvs. Planted faults of the
-  oscillator's configuration (the DAC's it3 copy drawn as one wide device, the search clearing a
-  bit on the wrong side of TARGET) are caught by rows dac_copy and logic_bench.
+- Tuning range (bench range): code 0 gives 2.57, 2.53, 2.06 and 3.22 MHz at tt, ss_cold, ss_hot
+  and ff_cold; code 255 gives 9.71, 9.31, 7.67 and 12.55 MHz. Both rows are met.
+- Mismatch (40 samples at tt, code 70): rdy rises in every sample (0.94 to 0.98 us); 32 of 40
+  phase runs give a figure, 1.86 to 2.54 deg, with io1 from 16.99 to 22.61 uA (17 inside 19 to
+  21 uA). Seven are not settled before 36 us and one does not oscillate.
+- Offsets (bench offset, 40 samples): node 1 -10.51 to 10.61 uA (met), node 2 -7.12 to 4.96 uA
+  (**miss** of +-7 uA in one sample).
+- Loop stability (bench stability): the rectifier inputs have 37.7, 40.1, 42.9 and 31.4 deg at
+  tt, ss_cold, ss_hot and ff_cold (**miss**, at least 45); every other loop has 48 deg or more.
+- Start from a supply ramp (bench ramp): 0.19, 4.59, 7.74 and 0.0 us after the ramp (met).
+  Second start (bench reenable): -0.50 to -0.17 us and -0.04 to 0.02 points against the first
+  (met; -0.498 us at ss_cold against the +-0.5 us limit). Recovery from the large state (bench
+  recover): 8.3 to 14.4 us (met). Amplitude loop step (bench refstep): 18.0 % at tt, 19.0 % at
+  ff_cold, **34.7 % at ss_cold**, no settled record at ss_hot.
+- CDTA block bench on the extracted cells: unshared phase 1.93 to 2.49 deg (**miss**, 1.6), HD3
+  -50.2 dBc or better, input impedance 820 Ohm or less, gz 0.85 to 4.03 uS (**miss**, 0.5), tail
+  margins 60.1 mV at ss_cold (met) and -49.4 mV at ss_hot's code-255 tail (**miss**, 50 mV).
+- Amplitude loop block bench: rectifier error 0.77 to 2.12 %, delta from -87 % (the clamp) to
+  +11.9 % at least (met).
+- Drawn cells (signoff/caps.toml, cdu.toml, ota.toml): drc, lvs and pex pass and each cell's row
+  is met at every corner (run C5). The logic fault is caught by row logic_bench (run C5).
 - Logic (bench logic): 0 failures and 0 unknown outputs after reset.
 
 The phase bench at tt and code 70 gives f = 5.160 MHz, phase error 1.79 deg and 19.42 uA with
@@ -185,25 +186,26 @@ real bias cell):
 | one CDTA (OTA 165 + CDU 90) | 255 uA | 258.2 uA | **over by 3 uA** |
 | ampl | 65 uA | 75.1 uA | **over by 10 uA** |
 | zcd | 30 uA | 26.5 uA | met |
-| whole oscillator at the 5 MHz code | 1050 uA | 1158 uA (trim bench, tt) | **over by 108 uA**, under the 1200 uA limit |
+| whole oscillator at the 5 MHz code | 1050 uA | 1171 uA (trim bench, tt, run C5) | **over by 121 uA**, under the 1200 uA limit |
 
-The block figures add up to 1063 uA; the whole oscillator draws 95 uA more at tt. Part of it is
+The block figures (run R3) add up to 1063 uA; the whole oscillator draws 108 uA more at tt. Part of it is
 the OTA tails, 33.6 to 34.7 uA in the oscillator against the cdta bench's 31 uA; the rest is not
 yet accounted for. Other budgets missed:
 
-- Headroom (design review R1): the OTA tail's margin above the DAC sink's knee is 6.3 mV at
-  ss_cold and -80.1 mV at ss_hot's code-255 tail, against 50 mV (run C4, extracted cells); the
-  CDU's z output conductance is 0.80 to 3.98 uS against 0.5 uS (rows cdta_tail_margin,
-  cdta_tail_margin_255, cdta_gz).
+- Headroom (design review R1): the OTA tail's margin above the DAC sink's knee is 60.1 mV at
+  ss_cold (met) and -49.4 mV at ss_hot's code-255 tail, against 50 mV (run C5, extracted cells);
+  the CDU's z output conductance is 0.85 to 4.03 uS against 0.5 uS (rows cdta_tail_margin_255,
+  cdta_gz).
   VZ does not track temperature (1.13 V at ss_cold, 1.21 V at ss_hot).
-- Amplitude loop range: the top of the delta range is +7.9 % at ss_cold and +9.95 % at ss_hot
-  (plan: +10 %, run C4), row ampl_delta_high.
-- Start: overshoot 12.1 % at ff_cold (plan 5 %; the specification's limit is 10 %, run C4);
-  enable to rdy is within the plan's 1.5 us at every corner (1.07 us at ss_hot).
+- Amplitude loop range: the top of the delta range is +11.9 % at least (plan: +10 %, run C5),
+  and its floor near -40 %, deeper than the plan's -20 %, for the mismatch samples.
+- Start: overshoot 0.41 % at most (plan 5 %, run C5); enable to rdy is within the plan's 1.5 us
+  at every corner (0.89 us at ss_hot).
 - Area: vz carries 41 pF of nfet gate capacitance (sixteen W=30 L=10 devices, 4800 um2 of gate)
   to keep its 2f ripple out of the OTAs (doc/failures.md); the plan had no decoupling there.
-- Simulation: CI took 30.3 minutes in run C4 (the 45-minute bound is met; the specification aims
-  at 30). The KLU solver took 19 to 31 % off an oscillator run and the equal fingers written
+- Simulation: CI took 51.8 minutes in run C5, over the 45-minute bound (30.3 minutes in run C4 of
+  commit b7b6437); a phase run at tt takes 64 s against 58 s on that commit, and the trim
+  bench's search deck 19 to 27 minutes a corner with the machine full. The KLU solver took 19 to 31 % off an oscillator run and the equal fingers written
   with m a further 23 % at tt; run C3 of commit 92491c9, with KLU but before the fingers were
   merged, took 42.1 minutes. The trim
   bench took 19.9 minutes alone at ss_hot with other runs on the machine, inside the plan's 20.

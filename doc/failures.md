@@ -404,6 +404,12 @@ adds devices moves the draws and only the counts compare.
    sits at its delta ceiling (tail 1 at 37 uA against 33 uA) with io2 carrying 7.6 uA of DC at a
    node DC under 3 mV, an output offset of CDTA2 that the node servos do not sense (inferred
    from those two figures; the OTA was not probed alone).
+10. Kept: cp 0.2 pF and rz at L = 6 um for the reference-step rows (## ampl): 10 of 12 settle
+   (run f_mm), the amplitude spreading from 17.1 to 23.1 uA; samples 3 and 8 still die after the
+   release.
+11. Kept: mult beside every m of the undrawn cells (their groups of fingers had drawn
+   single-finger mismatch) and the amplitude reference on larger PMOS fingers: 10 of 12 settle
+   (run m_mm), 17.6 to 22.2 uA, the same two samples dead. The drawn OTA and CDU carry the rest.
 
 - **Cause of the spread: mismatch inside the CDTAs.** The cdta bench at tt over 10 mismatch
   samples (run cdta_mm) gives beta from 0.92 to 1.07 (sigma about 4.5 %), alpha of the n path from
