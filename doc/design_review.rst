@@ -47,7 +47,7 @@ M1    high      detector DC rejection and node DC servos     bench offset, phase
                                                              and output DC                     (met) and -7.12 to 4.96 uA (miss in one
                                                                                                sample, run C5); detector open
 M2    high      wide rdy windows                             row t_rdy_mismatch                met
-M3    high      every loop at 45 deg                         bench stability, loop_stability   rectifier inputs 31.5 to 42.9 deg, open
+M3    high      every loop at 45 deg                         bench stability, loop_stability   rectifier inputs 31.4 to 42.9 deg, open
                                                                                                after three attempts; all else 48.6 deg or
                                                                                                more (run C5)
 M4    high      detector monotonic; large state limited      bench recover                     recover 8.3 to 14.4 us at every corner

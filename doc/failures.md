@@ -411,6 +411,13 @@ adds devices moves the draws and only the counts compare.
    single-finger mismatch) and the amplitude reference on larger PMOS fingers: 10 of 12 settle
    (run m_mm), 17.6 to 22.2 uA, the same two samples dead. The drawn OTA and CDU carry the rest.
 
+- **Not tried: servos that acquire during the hold.** The release kick is the held error currents
+  let go at once. A servo that nulled each hold's current before the release would remove it, but
+  each servo senses one node and injects into the other (node 2's into node 1 through CDU1's n),
+  so during the hold its output cannot change the current of the hold it would sense; sensing the
+  hold's own drop (a few kOhm) would also make it several times slower than in normal running.
+  Worked out on paper, not simulated.
+
 - **Cause of the spread: mismatch inside the CDTAs.** The cdta bench at tt over 10 mismatch
   samples (run cdta_mm) gives beta from 0.92 to 1.07 (sigma about 4.5 %), alpha of the n path from
   0.957 to 1.052 and Gm from 143 to 169 uS (sigma about 6 %, one sample at 61.6 uS). The delta
