@@ -35,11 +35,13 @@ top). Logic: `rtl/trim_search.sv`. Benches: `benches/`. Measurements: `tools/wav
 ## Results
 
 The second release's figures come from the clean-clone run named **C5** here: `.ci/run` on a
-clone of commit 95c9ed0 with an empty HOME, 2026-12-25, which took 51.8 minutes (the oscillator's
-sign-off 3037 s; over the 45-minute bound, see the pending list). It failed on one item only, the
-DAC fault's patch, which no longer applied to the DAC's new lines; the patch was remade and its
-fault is caught (dac_copy 13.9 to 23.5 % over the corners, `signoff sim ... dac` on a patched
-copy). This commit differs from C5 in that patch, the pending list and documents. Every oscillator
+clone of commit 95c9ed0 with an empty HOME, 2026-12-25. It failed on one item only, the DAC
+fault's patch, which no longer applied to the DAC's new lines; the patch was remade and its fault
+is caught (dac_copy 13.9 to 23.5 % over the corners, `signoff sim ... dac` on a patched copy).
+Run **C6**, the same on commit d0a8f5e (the remade patch, the pending list and documents), gave
+the same figures in every row, caught both planted faults and ended SIGNOFF OPEN in 41.1 minutes
+(make test 2454 s); C5 had taken 51.8 minutes on a busier machine. This commit differs from C6
+in documents and the pending list only. Every oscillator
 bench simulates the extracted OTA, CDU and capacitor array (capacitance only) and the schematics
 of the bias cell, DAC, amplitude loop, comparator and servos, with wire-load estimates between
 the blocks. A value outside its limit is marked **miss**; every row that misses or gives no value
@@ -203,9 +205,10 @@ yet accounted for. Other budgets missed:
   at every corner (0.89 us at ss_hot).
 - Area: vz carries 41 pF of nfet gate capacitance (sixteen W=30 L=10 devices, 4800 um2 of gate)
   to keep its 2f ripple out of the OTAs (doc/failures.md); the plan had no decoupling there.
-- Simulation: CI took 51.8 minutes in run C5, over the 45-minute bound (30.3 minutes in run C4 of
-  commit b7b6437); a phase run at tt takes 64 s against 58 s on that commit, and the trim
-  bench's search deck 19 to 27 minutes a corner with the machine full. The KLU solver took 19 to 31 % off an oscillator run and the equal fingers written
+- Simulation: CI took 41.1 minutes in run C6 (the 45-minute bound is met; the specification aims
+  at 30; 30.3 minutes in run C4 of commit b7b6437). A phase run at tt takes 64 s against 58 s on
+  that commit, and the trim bench, the longest, 19 to 25 minutes a corner in C6 with the machine
+  full (its search deck most of it). The KLU solver took 19 to 31 % off an oscillator run and the equal fingers written
   with m a further 23 % at tt; run C3 of commit 92491c9, with KLU but before the fingers were
   merged, took 42.1 minutes. The trim
   bench took 19.9 minutes alone at ss_hot with other runs on the machine, inside the plan's 20.
