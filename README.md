@@ -34,18 +34,18 @@ top). Logic: `rtl/trim_search.sv`. Benches: `benches/`. Measurements: `tools/wav
 
 ## Results
 
-The second release's figures come from the clean-clone run named **C5** here: `.ci/run` on a
-clone of commit 95c9ed0 with an empty HOME, 2026-12-25. It failed on one item only, the DAC
-fault's patch, which no longer applied to the DAC's new lines; the patch was remade and its fault
-is caught (dac_copy 13.9 to 23.5 % over the corners, `signoff sim ... dac` on a patched copy).
-Run **C6**, the same on commit d0a8f5e (the remade patch, the pending list and documents), gave
-the same figures in every row, caught both planted faults and ended SIGNOFF OPEN in 41.1 minutes
-(make test 2454 s); C5 had taken 51.8 minutes on a busier machine. This commit differs from C6
-in documents and the pending list only. Every oscillator
-bench simulates the extracted OTA, CDU and capacitor array (capacitance only) and the schematics
-of the bias cell, DAC, amplitude loop, comparator and servos, with wire-load estimates between
-the blocks. A value outside its limit is marked **miss**; every row that misses or gives no value
-is on the pending list.
+The second release's figures come from the clean-clone run named **C5** here: `.ci/run` on a clone
+of commit 95c9ed0 with an empty HOME, 2026-12-25. It failed on one item only, the DAC fault's
+patch, which no longer applied to the DAC's new lines; the patch was remade and its fault is caught
+(dac_copy 13.9 to 23.5 % over the corners, `signoff sim ... dac` on a patched copy). Run **C6**,
+the same on commit d0a8f5e (the remade patch, the pending list and documents), gave the same
+figures in every row, caught both planted faults and ended SIGNOFF OPEN in 41.1 minutes (make test
+2454 s); C5 had taken 51.8 minutes, each bench about 25 % slower for the same figures, for a reason
+not found. This commit differs from C6 in documents and the pending list only. Every oscillator
+bench simulates the extracted OTA, CDU and capacitor array (capacitance only) and the schematics of
+the bias cell, DAC, amplitude loop, comparator and servos, with wire-load estimates between the
+blocks. A value outside its limit is marked **miss**; every row that misses or gives no value is on
+the pending list.
 
 The trim bench gives these figures at each corner, from a search closed round the transistors.
 
