@@ -1,3 +1,6 @@
+* --------------------------------------------------------------------------------------------
+* ampl.sp: amplitude loop block bench
+* --------------------------------------------------------------------------------------------
 * ampl block bench: amplitude loop closed round a behavioural envelope model of the oscillator
 * Run 1 (closed loop, mode 0, f0 = 5 MHz): en at 0.1 us, rdy at 1.6 us; the envelope A (internal
 *   peak, uA) obeys d(ln A)/dt = (delta - deq)*w0/2 with delta = itail1/ita - 1 from the cell,

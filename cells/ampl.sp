@@ -1,3 +1,6 @@
+* --------------------------------------------------------------------------------------------
+* ampl.sp: amplitude loop of lahqo
+* --------------------------------------------------------------------------------------------
 * ampl: amplitude loop of lahqo. Sets CDTA1's tail current itail1 = I_T*(1 + delta).
 *
 * Rectifier (second cut): ipk_p and ipk_n (CDTA3's xb, +1x, and xc, -1x) each enter a regulated

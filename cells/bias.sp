@@ -1,3 +1,6 @@
+* --------------------------------------------------------------------------------------------
+* bias.sp: bias, VCM, VZ and rdy
+* --------------------------------------------------------------------------------------------
 * lahqo bias: mirrors of the bench reference, the bias bus (vbn vbnc vbp vbpc), VCM, VZ, VZK,
 * the amplitude-loop reference sink (iamp), the DAC reference sink (idac), power-down and rdy.
 * The bus, as every block sizes its sources against it:

@@ -1,3 +1,6 @@
+* --------------------------------------------------------------------------------------------
+* dac.sp: tail code DAC
+* --------------------------------------------------------------------------------------------
 * lahqo code DAC: I_T = I_u (N_b + code), N_b = 56, I_u ~ 0.26 uA (I_T ~ 14.6 uA at code 0, ~31 uA at 64, ~80 uA at 255),
 * 8 binary wide-swing cascoded NMOS cells on a fixed base, each steered to the output or to a dump (vdd),
 * then a cascoded three-way copy (it2, it3, ita each SINK I_T, 1 % knee at code 255 0.18 V at ss_cold, 0.25 V at ss_hot).

@@ -1,3 +1,6 @@
+* --------------------------------------------------------------------------------------------
+* lahqo.sp: oscillator top
+* --------------------------------------------------------------------------------------------
 * lahqo top: four-phase current-mode quadrature oscillator, ports as in the architecture,
 * section 3. io1..io4 leave the cell at 0/90/180/270 degrees (io1 lags io2 by 90), 20 uA peak.
 * iref: 10 uA from the bench into the pin. en: high enables. d0..d7: tail code (d0 the LSB).

@@ -1,3 +1,6 @@
+* --------------------------------------------------------------------------------------------
+* zcd.sp: zero-crossing comparator
+* --------------------------------------------------------------------------------------------
 * zcd: current-input zero-crossing comparator of lahqo (CDTA1 spare x output -> osc clock).
 *
 * iin is held at vcm by a regulated class-A input: a PMOS bias Ib = 14.8 uA flows into iin
