@@ -1,18 +1,6 @@
-* --------------------------------------------------------------------------------------------
-* ampl.sp: amplitude loop block bench
-* --------------------------------------------------------------------------------------------
-* ampl block bench: amplitude loop closed round a behavioural envelope model of the oscillator
-* Run 1 (closed loop, mode 0, f0 = 5 MHz): en at 0.1 us, rdy at 1.6 us; the envelope A (internal
-*   peak, uA) obeys d(ln A)/dt = (delta - deq)*w0/2 with delta = itail1/ita - 1 from the cell,
-*   starting from the 4 uA kick; ipk_p/ipk_n get +-A sin(2 pi f t). Prints t90_us,
-*   overshoot_pct, delta_pct, amp_ua, ripple_pct, idd_ua, ref_ua (the reference sink, the sum of
-*   its 7 fingers, target 0.2053 uA), vpin_mv (pin swing, peak).
-* Run 2 (open loop, mode 1, 5 MHz): rdy at 5 us; A = 10 uA (rect_err_pct: the rectified current
-*   into vint, integrator held, against (2/pi)*10 uA/32), then 14 uA from 5 us (delta_min_pct at
-*   24 us; 14 uA keeps m1 above zero current, so the inputs stay regulated: vpin12_mv), then 0
-*   (delta_max_pct at 38 us).
-* Runs 3 and 4: as run 2 up to 5 us at 2.5 MHz and 9 MHz: rect_err_2m5_pct, rect_err_9m_pct.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* ---------------------------------------------------------------------------------------------
+* ampl.sp: amplitude loop on an envelope model
+* ---------------------------------------------------------------------------------------------
 .include ../cells/bias.sp
 .include ../cells/ampl.sp
 .param vdd=1.8
@@ -21,25 +9,34 @@
 * and over 10 minutes for one run (a few pA against the 29 nA target fingers)
 .option rshunt=1e12
 .param it=31u f0=5e6 deq=-0.05 w0=31.4159265e6
+
+* ---- supplies and bias ----
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-* the bias cell, enabled, fed from the bench's 10 uA reference
+.param ref_rout=10Meg ref_vpin=0.70
 vrefb vrefb 0 {vdd}
-irefb vrefb irefb 10u
+irefb vrefb irefb {10u - (vdd - ref_vpin) / ref_rout}
+rrefb vrefb irefb {ref_rout}
 venb enb 0 {vdd}
 xb irefb enb rdyb vcm vz vzh vzk vbn vbnc vbp vbpc iampb idacb vddb 0 bias
 viampb iampb 0 {vdd-1.1}
 vidacb idacb 0 {vdd-1.1}
 vmode mode 0 0
 vfr fr 0 {f0}
-ven en 0 pwl(0 0 0.1u 0 0.11u {vdd})
+* en from a logic output (1 ns edges, 1.5 kOhm); rdy at 1.6 us, or at 5 us in the open-loop runs
+vens ens 0 pwl(0 0 0.1u 0 0.101u {vdd})
+ren ens en 1.5k
 brdy rdy 0 v = {vdd}*u(time-1.6u-3.4u*v(mode))
 * bench reference (the bias cell sinks 10 uA out of iref_amp) and the DAC's I_T sink
 iref iref_amp 0 10u
 iita ita 0 {it}
 * CDTA1's tail node, held at 0.35 V; the cell sinks itail1 from it
 vtail itail1 0 0.35
-* envelope model: la = ln(A/1uA), held until rdy in mode 0
+
+* ---- envelope model ----
+* la = ln(A / 1 uA) obeys d(la)/dt = (delta - deq) w0 / 2, with delta read from the cell's tail 1,
+* from the 4 uA kick, held until rdy in mode 0. Mode 1 is open loop with the amplitude set by aol:
+* 10 uA, then 12 uA from 5 us (delta_min, the inputs still regulated), then 0 from 34 us (delta_max).
 brun run 0 v = v(rdy)/{vdd}*(1-v(mode))
 bdl dl 0 v = -i(vtail)/{it} - 1
 bla 0 la i = 1n*v(run)*(v(dl)-{deq})*{w0}/2
@@ -52,9 +49,13 @@ bn 0 ipk_n i = -1e-6*v(amp)*sin(2*pi*v(fr)*time)*(v(run)+v(mode))
 * CDTA3's x outputs: about 50 fF each
 cpp ipk_p 0 50f
 cpn ipk_n 0 50f
+
+* ---- device under test ----
 xa ipk_p ipk_n ita itail1 iref_amp en rdy vcm vbn vbnc vbp vbpc vdd 0 ampl
 .control
 set num_threads=1
+
+* ---- run 1: closed loop at 5 MHz ----
 save v(amp) v(dl) i(vdd) v(ipk_p) @m.xa.xmo1.msky130_fd_pr__nfet_01v8[id] @m.xa.xmo2.msky130_fd_pr__nfet_01v8[id] @m.xa.xmo3.msky130_fd_pr__nfet_01v8[id] @m.xa.xmo4.msky130_fd_pr__nfet_01v8[id] @m.xa.xmo5.msky130_fd_pr__nfet_01v8[id] @m.xa.xmo6.msky130_fd_pr__nfet_01v8[id] @m.xa.xmo7.msky130_fd_pr__nfet_01v8[id]
 tran 2n 30u 0 2n uic
 let irf = @m.xa.xmo1.msky130_fd_pr__nfet_01v8[id]+@m.xa.xmo2.msky130_fd_pr__nfet_01v8[id]+@m.xa.xmo3.msky130_fd_pr__nfet_01v8[id]+@m.xa.xmo4.msky130_fd_pr__nfet_01v8[id]+@m.xa.xmo5.msky130_fd_pr__nfet_01v8[id]+@m.xa.xmo6.msky130_fd_pr__nfet_01v8[id]+@m.xa.xmo7.msky130_fd_pr__nfet_01v8[id]
@@ -77,6 +78,9 @@ let idd_ua = -1e6*ion - 1e6*31e-6
 let ref_ua = 1e6*iref
 let vpin_mv = 1e3*(vppk-vpmn)/2
 print t90_us overshoot_pct delta_pct amp_ua ripple_pct idd_ua ref_ua vpin_mv
+
+* ---- run 2: open loop at 5 MHz, rectifier at 10 uA and the delta range ----
+* rect_err is the rectified current into vint, integrator held, against (2/pi) 10 uA / 32.
 reset
 alter vmode dc=1
 save v(dl) v(ipk_p) @m.xa.xqo.msky130_fd_pr__pfet_01v8[id] @m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id] @m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
@@ -92,6 +96,8 @@ let delta_max_pct = 100*dmax
 let delta_min_pct = 100*dmin
 let vpin12_mv = 1e3*(vp2-vm2)/2
 print rect_err_pct delta_min_pct delta_max_pct vpin12_mv
+
+* ---- runs 3 and 4: the rectifier at 2.5 MHz and 9 MHz ----
 reset
 alter vmode dc=1
 alter vfr dc=2.5e6

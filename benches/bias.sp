@@ -1,13 +1,22 @@
-* lahqo bias block bench: bus levels, unit currents, iamp, idac, en -> rdy with the real bus loads and
-* the two held loop nodes, vz and vzk at rdy, supply current on and off, VCM hold
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* ---------------------------------------------------------------------------------------------
+* bias.sp: bias cell, rdy timing and loads
+* ---------------------------------------------------------------------------------------------
 .include ../cells/bias.sp
 .param vdd=1.8
 vs vdd 0 {vdd}
-* bench reference from its own supply (not vdd)
-iiref 0 iref dc 10u
-* en: low until 0.5 us, high until 8 us, low again
-ven en 0 pwl(0 0 0.5u 0 0.51u {vdd} 8u {vdd} 8.01u 0)
+
+* ---- reference and enable ----
+* The reference has its own supply and a 10 MOhm output resistance, set for 10 uA at the pin's
+* 0.70 V. Enable comes from a logic output (1 ns edges, 1.5 kOhm): low until 0.5 us, high until
+* 8 us, low again.
+.param ref_rout=10Meg ref_vpin=0.70
+vrefs vrefs 0 {vdd}
+iiref vrefs iref {10u - (vdd - ref_vpin) / ref_rout}
+rref  vrefs iref {ref_rout}
+vens  ens   0 pwl(0 0 0.5u 0 0.501u {vdd} 8u {vdd} 8.001u 0)
+ren   ens   en 1.5k
+
+* ---- device under test and its loads ----
 xb iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac vdd 0 bias
 * bus loads of the IP: gate area summed from cells/cdu.sp, ota.sp (cdta x3), dac.sp, ampl.sp, zcd.sp
 * at 8.5 fF/um2: vbn 257 um2, vbnc 342, vbp 1076, vbpc 154, vz 48 (OTA ref gates), vcm 40

@@ -1,41 +1,39 @@
-* cdta.sp  CDTA block bench, one corner per run
+* ---------------------------------------------------------------------------------------------
+* cdta.sp: CDTA gain, phase, offsets and tail margins
 * ---------------------------------------------------------------------------------------------
 * Every figure is read at a port or a top-level net, so the same deck runs on the schematic and
-* on the extracted OTA (whose devices are renumbered).
-*
-* Tail sinks are modelled like the DAC's copy (cells/dac.sp): ideal I_T into a wide-swing cascoded
-* NMOS diode of 32 units (W=4 L=2, cascodes W=4 L=0.5), a copy of the same into the tail, and the
-* cascode gate from the DAC's own bias diode (W=0.42 L=2.5) fed I_T/48.
-* x outputs are held at vcm by 0 V sources (they feed low-impedance inputs at vcm).
-* Instances: xc1 (31 uA tail): p driven by an AC current, z held at vz by vz1 (iz = i(vz1));
-*            xc2 (31 uA tail): n driven; xc3/xc4/xc5 (31/14.6/81 uA tails): z driven by vz + sig.
-*            xc3's tail current is read by vt3, and ib3 can return part of its sink's current.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* on the extracted OTA, whose devices are renumbered.
 .param vdd=1.8
 .include ../cells/bias.sp
 .include ../cells/cdta.sp
 
+* ---- supplies and bias ----
 vs vdd 0 {vdd}
 vsd1 vdd1 0 {vdd}
-* the bias cell, enabled, fed from the bench's 10 uA reference
+.param ref_rout=10Meg ref_vpin=0.70
 vrefb vrefb 0 {vdd}
-irefb vrefb irefb 10u
+irefb vrefb irefb {10u - (vdd - ref_vpin) / ref_rout}
+rrefb vrefb irefb {ref_rout}
 venb enb 0 {vdd}
 xb irefb enb rdyb vcm vz vzh vzk vbn vbnc vbp vbpc iampb idacb vdd 0 bias
 viampb iampb 0 {vdd-1.1}
 vidacb idacb 0 {vdd-1.1}
 
+* ---- tail sink ----
+* A copy of the DAC's output stage at the same densities: an ideal I_T into a cascoded diode of
+* 32 units, the same into the tail, and the cascode gate from eight bias diodes fed I_T/6.
 .subckt tsink tail vdd vss it=31u
-it0 vdd g {it}
-ib0 vdd vbcc {it/48}
-xkb vbcc vbcc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5
-xk1 m g vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=32
-xk2 g vbcc m vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=32
-xk3 mt g vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=32
-xk4 tail vbcc mt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=32
+it0 vdd g    {it}
+ib0 vdd vbcc {it/6}
+xkb vbcc vbcc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 m=8  mult=8
+xk1 m    g    vss vss sky130_fd_pr__nfet_01v8 w=4    l=2   m=32 mult=32
+xk2 g    vbcc m   vss sky130_fd_pr__nfet_01v8 w=4    l=0.5 m=32 mult=32
+xk3 mt   g    vss vss sky130_fd_pr__nfet_01v8 w=4    l=2   m=32 mult=32
+xk4 tail vbcc mt  vss sky130_fd_pr__nfet_01v8 w=4    l=0.5 m=32 mult=32
 .ends tsink
 
 * ---- xc1: p input, supply current, offsets, gz ----
+* The x outputs are held at vcm, as in the oscillator, where they feed low-impedance inputs.
 ip1 0 p1 dc 0 ac 1
 vz1 z1 vz pwl(0 0 0.5u -0.15 3u 0.15)
 vxa1 xa1 vcm 0

@@ -1,34 +1,51 @@
-* lahqo DAC block bench: copies it2/it3/ita over codes, copy match, steps at the carries, compliance, supply, settling
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* ---------------------------------------------------------------------------------------------
+* dac.sp: DAC copies, steps, compliance and settling
+* ---------------------------------------------------------------------------------------------
 .include ../cells/bias.sp
 .include ../cells/dac.sp
 .param vdd=1.8
-* the DAC's supply alone in vs; the bias cell on its own supply
-vs vdd 0 {vdd}
-vsb vddb 0 {vdd}
-iiref 0 iref dc 10u
-ven en 0 {vdd}
+
+* ---- supplies and bias ----
+* The DAC alone on vs, so idd is its own
+vs    vdd   0 {vdd}
+vsb   vddb  0 {vdd}
+iiref 0     iref dc 10u
+ven   en    0 {vdd}
 xb iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac vddb 0 bias
-viamp iamp 0 {vdd-1.1}
-* code bits (d0 = LSB); the transient steps 128 -> 64 at 1 us
-vd0 d0 0 dc 0
-vd1 d1 0 dc 0
-vd2 d2 0 dc 0
-vd3 d3 0 dc 0
-vd4 d4 0 dc 0
-vd5 d5 0 dc 0
-vd6 d6 0 dc 0 pwl(0 0 1u 0 1.002u {vdd})
-vd7 d7 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+viamp iamp  0 {vdd-1.1}
+
+* ---- code bits, d0 the LSB ----
+* Each bit comes from a logic output (1.5 kOhm). The transient steps 128 to 64 at 1 us.
+vd0   b0    0 dc 0
+vd1   b1    0 dc 0
+vd2   b2    0 dc 0
+vd3   b3    0 dc 0
+vd4   b4    0 dc 0
+vd5   b5    0 dc 0
+vd6   b6    0 dc 0 pwl(0 0 1u 0 1.002u {vdd})
+vd7   b7    0 dc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+rd0   b0    d0 1.5k
+rd1   b1    d1 1.5k
+rd2   b2    d2 1.5k
+rd3   b3    d3 1.5k
+rd4   b4    d4 1.5k
+rd5   b5    d5 1.5k
+rd6   b6    d6 1.5k
+rd7   b7    d7 1.5k
 xd d0 d1 d2 d3 d4 d5 d6 d7 it2 it3 ita idac vbn vbnc vbp vbpc vdd 0 dac
-* it2, it3 at the OTA tail level (0.30 V); ita at the amplitude loop's PMOS diode (vdd - 1.1 V)
-vt2 it2 0 dc 0.3
-vt3 it3 0 dc 0.3
-vta ita 0 dc {vdd-1.1}
+
+* ---- loads ----
+* it2 and it3 at the OTA tail level, ita at the amplitude loop's PMOS diode
+vt2   it2   0 dc 0.3
+vt3   it3   0 dc 0.3
+vta   ita   0 dc {vdd-1.1}
+
 .control
 set num_threads=1
 let vddv = @vs[dc]
 let ihi = 0
 let ilo = 0
+* ---- operating points over the codes ----
 compose codes values 0 1 15 16 31 32 63 64 65 127 128 129 255
 let n = length(codes)
 let i2 = vector(n)
@@ -55,6 +72,8 @@ while j < n
   setplot const
   let j = j + 1
 end
+
+* ---- copy match and steps ----
 let e2 = 100*abs(i3/i2 - 1)
 let e3 = 100*abs(ia/i2 - 1)
 let copy_err = vecmax(e2)
@@ -102,7 +121,8 @@ echo "step_min_pct = $&step_min"
 echo "steps_pct_0/1_15/16_31/32_63/64_64/65_127/128_128/129: $&stepv"
 let a = 1e6*idd[7]
 echo "idd_ua = $&a"
-* compliance at code 255 and 64: it2 at 0.25 V against 0.6 V
+
+* ---- compliance: it2 at 0.25 V against 0.6 V ----
 * code 255
 alter vd0 dc = $&vddv
 alter vd1 dc = $&vddv
@@ -143,7 +163,8 @@ setplot const
 let loss = 100*(1 - ilo/ihi)
 echo "compliance_loss_c64_pct = $&loss"
 alter vt2 dc = 0.3
-* settling: code 128 -> 64 at 1 us (d7 falls, d6 rises)
+
+* ---- settling, code 128 to 64 at 1 us ----
 alter vd7 dc = 0
 alter vd6 dc = 0
 alter vd0 dc = 0

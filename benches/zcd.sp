@@ -1,21 +1,30 @@
-* zcd block bench: hysteresis, delay, duty, input impedance and supply current of the current-input comparator
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* ---------------------------------------------------------------------------------------------
+* zcd.sp: current comparator hysteresis, delay and duty
+* ---------------------------------------------------------------------------------------------
 .include ../cells/bias.sp
 .include ../cells/zcd.sp
 .param vdd=1.8
 .param fs=5e6
-* the cell and the bias cell on separate supplies, so idd is the cell's alone
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
-* the bias cell, enabled, fed from the bench's 10 uA reference
+
+* ---- supplies and bias ----
+* The cell and the bias cell have separate supplies, so idd is the cell's alone.
+vdd   vdd   0 {vdd}
+vddb  vddb  0 {vdd}
+.param ref_rout=10Meg ref_vpin=0.70
 vrefb vrefb 0 {vdd}
-irefb vrefb irefb 10u
-venb enb 0 {vdd}
+irefb vrefb irefb {10u - (vdd - ref_vpin) / ref_rout}
+rrefb vrefb irefb {ref_rout}
+venb  enb   0 {vdd}
 xb irefb enb rdyb vcm vz vzh vzk vbn vbnc vbp vbpc iampb idacb vddb 0 bias
 viampb iampb 0 {vdd-1.1}
 vidacb idacb 0 {vdd-1.1}
-* en high from 0.1 us to 16 us, then low (off current)
-ven en 0 pwl(0 0 0.1u 0 0.11u {vdd} 16u {vdd} 16.01u 0)
+
+* ---- enable ----
+* From a logic output (1 ns edges, 1.5 kOhm), high from 0.1 us to 16 us, then low for the off current
+vens  ens   0 pwl(0 0 0.1u 0 0.101u {vdd} 16u {vdd} 16.001u 0)
+ren   ens   en 1.5k
+
+* ---- input ----
 * input: 10 uA sine at fs from 1 us to 4 us (whole cycles), then a slow triangle +-3 uA for the hysteresis
 .param t1=1u t2=4u
 vtri tri 0 pwl(0 0 4u 0 5.5u -3 10.5u 3 15.5u -3 16u 0)
@@ -32,6 +41,8 @@ xz iin out en vcm vbn vbnc vbp vbpc vdd 0 zcd
 cout out 0 20f
 * output normalised to the supply, for thresholds at vdd/2 at any corner
 bon on 0 v = v(out)/v(vdd)
+
+* ---- measurements ----
 .control
 set num_threads=1
 save v(isig) v(iin) v(vcm) v(out) v(on) i(vdd) v(zs) v(zc)

@@ -1,31 +1,27 @@
 * --------------------------------------------------------------------------------------------
 * lahqo.sp: oscillator top
 * --------------------------------------------------------------------------------------------
-* lahqo top: four-phase current-mode quadrature oscillator, ports as in the architecture,
-* section 3. io1..io4 leave the cell at 0/90/180/270 degrees (io1 lags io2 by 90), 20 uA peak.
-* iref: 10 uA from the bench into the pin. en: high enables. d0..d7: tail code (d0 the LSB).
-* osc: comparator output for the trim search. vcm: the mid-rail level, brought out for the load.
-* Until rdy (bias self-timed, design review R5) node 1 is held at vzk = VZ + 30 mV (the start kick)
-* and node 2 at VZ, and the three OTA tails are open. rdy closes the tails; about 0.5 us later, once
-* the OTAs' turn-on transients have been absorbed by the holds, rel releases both nodes and the
-* amplitude loop's integrator and soft start together. Released with the tails, the turn-on
-* transients kicked the loop to about 17 uA on io1 at once, which then decayed and regrew into a
-* 12 % overshoot (doc/failures.md). With the tails open while held, no OTA drives
-* a CDU input, so the holds carry only offsets: with the tails on, node 2's hold and the OTA
-* reference vz formed a positive loop (vz up, OTA2 into p3, CDU3 into node 2, vz up) that latched
-* vz at 1.67 V during start-up (doc/failures.md).
+* Start sequence: until rdy, node 1 is held at vzk (VZ + 30 mV, the kick), node 2 at vzh and the
+* three tails are open; rel frees the nodes and the amplitude loop about 0.5 us after rdy. Tails
+* closed while the nodes were held made vz latch at 1.67 V, and tails closed at the release kicked
+* io1 to 17 uA and a 12 % overshoot (doc/failures.md).
+
 .include core.sp
 .include bias.sp
 .include dac.sp
 .include ampl.sp
 .include zcd.sp
 .include servo.sp
+
+* ---- blocks ----
 .subckt lahqo vdd vss iref en d0 d1 d2 d3 d4 d5 d6 d7 io1 io2 io3 io4 osc vcm
 xbias iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac vdd vss bias
 xdac d0 d1 d2 d3 d4 d5 d6 d7 it2 it3 ita idac vbn vbnc vbp vbpc vdd vss dac
 xampl pk_p pk_n ita it1 iamp en rel vcm vbn vbnc vbp vbpc vdd vss ampl
 xzcd zin osc en vcm vbn vbnc vbp vbpc vdd vss zcd
 xcore node1 node2 tail1 tail2 tail3 io1 io2 io3 io4 zin pk_p pk_n sv1 sv3 vz vcm vbn vbnc vbp vbpc vdd vss core
+
+* ---- start sequence ----
 * rdyb for the holds: a small inverter (it drives two 4 um gates).
 xin rdyb rdy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xip rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -67,7 +63,9 @@ xnra acq relb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xnrb acq late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnrp nrm relb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnrq acq late nrm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* Holds: transmission gates, both halves needed since the nodes sit near 1.1 V, where neither
+
+* ---- loop node holds ----
+* Transmission gates, both halves needed since the nodes sit near 1.1 V, where neither
 * device alone is strongly on. W = 2 + 4 um: a few kOhm at tt, which also isolates the vz and vzk
 * followers from the 4.6 pF loop capacitors (with W = 4 + 16 um the vzk follower oscillated in
 * some mismatch samples and rdy never rose: doc/failures.md). The holds carry only offsets while
@@ -81,7 +79,9 @@ xh1n node1 relb vzk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xh1p node1 rel vzk vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xh2n node2 relb vzh vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xh2p node2 rel vzh vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Node DC servos. Node 2's (sensing v2, into node 1 through CDU1's n) runs near w0/200 and costs
+
+* ---- node DC servos ----
+* Node 2's (sensing v2, into node 1 through CDU1's n) runs near w0/200 and costs
 * no quadrature; its +-12.5 uA covers the largest node-1 error of the offset bench's 40 samples
 * (11.4 uA). Node 1's (sensing v1, into node 2 through CDU3's n) runs near w0/600, where its
 * quadrature cost is about 0.1 deg, with +-7.5 uA against 5.9 uA at most. At ltail = 20 and
@@ -89,7 +89,9 @@ xh2p node2 rel vzh vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24
 * record: 1 of 10 mismatch samples settled there, 4 of the same 10 at ltail = 12 and wcap = 40.
 xsva node2 vz sv1 rel relb acq vz vbn vdd vss servo ltail=12 wcap=32 ntail=5
 xsvb vz node1 sv3 rel relb acq vz vbn vdd vss servo ltail=12 wcap=40 ntail=3
-* Wire loads between the blocks, until the top is drawn: route length estimates at 0.1 fF/um
+
+* ---- wire loads ----
+* Between the blocks, until the top is drawn: route length estimates at 0.1 fF/um
 * (met1 0.14 um wide: 25.8 aF/um2 and 40.6 aF/um of fringe to substrate, Magic's sky130A rules,
 * plus a margin for neighbours), on a floorplan of about 300 x 250 um with the bias cell on one side.
 *  net                  length  load

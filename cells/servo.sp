@@ -1,11 +1,8 @@
 * --------------------------------------------------------------------------------------------
 * servo.sp: slow DC servo of a loop node
 * --------------------------------------------------------------------------------------------
-* The integrator charges vs while sp sits above sn; vs steers the actuator pair, which pulls
-* current out of out as vs rises (out is a CDU input held at vcm). The pair's reference gate is
-* vz, not vcm, so the actuator tail keeps its headroom at 1.7 V. Until rel the integrator is
-* preset to vz, where the actuator is balanced. Speed K = gm_int gm_act / cs sets the servo's
-* corner, ws = K / Gm of the OTA that closes the node's loop.
+* The actuator pair's reference gate is vz, not vcm, so its tail keeps headroom at 1.7 V. The
+* servo's corner is gm_int gm_act / (cs Gm), with Gm that of the OTA closing the node's loop.
 .subckt servo sp sn out rel relb acq vz vbn vdd vss ltail=12 wcap=32 ntail=4
 
 * ---- integrator ----

@@ -1,18 +1,9 @@
 * --------------------------------------------------------------------------------------------
 * zcd.sp: zero-crossing comparator
 * --------------------------------------------------------------------------------------------
-* zcd: current-input zero-crossing comparator of lahqo (CDTA1 spare x output -> osc clock).
-*
-* iin is held at vcm by a regulated class-A input: a PMOS bias Ib = 14.8 uA flows into iin
-* and the NMOS m1 takes Ib + iin; a five-transistor NMOS amplifier compares iin with vcm and
-* drives m1's gate g, Miller-compensated by cc from g to iin (two-stage loop, unity gain about
-* 50 MHz), so iin stays within a few mV of vcm (about 0.5 kOhm at 5 MHz) and the OTA output that
-* feeds it stays compliant. A half-size copy m1c of m1 sinks (Ib + iin)/2 from node x against a
-* half-size copy of Ib: x carries -iin/2 and swings rail to rail at each zero crossing. Switched
-* unit currents ih (source while x is high, sink while x is low) give a current hysteresis of
-* about +-0.7 uA at iin. out = en AND (iin > 0): high while current flows into iin.
-* en low: every bias branch is opened, g and x are pulled low, out is held low, no current.
-*
+* iin is held within a few mV of vcm by a regulated class-A input, so the OTA output that feeds it
+* stays compliant. A half-size copy of m1 against half of Ib gives x = -iin/2, which swings rail to
+* rail at each crossing, and switched unit currents set about +-0.7 uA of hysteresis.
 .subckt zcd iin out en vcm vbn vbnc vbp vbpc vdd vss
 * --- enable
 xie1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ en inverter, logic size

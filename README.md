@@ -32,6 +32,47 @@ Cells (cells/, one block a file, hand-written SPICE; only nfet_01v8, pfet_01v8 a
 `core.sp` (three CDTAs and the capacitors, the block the next release draws) and `lahqo.sp` (the
 top). Logic: `rtl/trim_search.sv`. Benches: `benches/`. Measurements: `tools/wave.py`.
 
+## Pins
+
+The top cell `lahqo` (cells/lahqo.sp) has these pins.
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V analog supply and ground |
+| iref | input | 10 uA reference current into the pin |
+| en | input | enable, high active; low powers the IP down |
+| d0..d7 | input | tail code, d0 the LSB, from the trim search or an override |
+| io1..io4 | output | 0, 90, 180 and 270 degree currents, 20 uA peak, positive leaving the pin, io1 lagging io2 |
+| osc | output | comparator clock for the trim search, high while io1's sense current flows in |
+| vcm | output | mid-rail level, brought out for the load |
+
+The blocks meet on these ports. Currents named i* sink into the block that names them.
+
+| cell | ports | function |
+|---|---|---|
+| bias | iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac | reference mirrors, bias bus, vcm, vz and its holds, self-timed rdy |
+| dac | d0..d7 it2 it3 ita idac | I_T = I_u (56 + code), three cascoded copies sinking I_T |
+| ampl | ipk_p ipk_n ita itail1 iref_amp en rdy | amplitude loop: itail1 = I_T (1 + delta) from the rectified io1 copy |
+| zcd | iin out en | current comparator, out high while current flows into iin |
+| cdu | p n z | current differencing unit, current into p leaves z, current into n enters it |
+| ota | in ref tail xa xb xc xe xf | doublet transconductor, xa and xb +1x, xc -1x, xe +2x, xf -2x of Gm (v(in) - v(ref)) |
+| cdta | p n z xa..xf tail vz | cdu and ota, one cell for all three CDTAs |
+| caps | c1 c2 | loop capacitors, ten 15 x 15 um MIM units each |
+| core | node1 node2 tail1..tail3 io1..io4 zin pk_p pk_n sv1 sv3 | the three CDTAs and the capacitors |
+| servo | sp sn out rel relb acq vz vbn | slow DC servo of a loop node, pulling current out of out while sp sits above sn |
+
+Every analog cell also takes the bias bus below and vdd, vss.
+
+| bus | level | use |
+|---|---|---|
+| vbn | gate of the NMOS unit (W = 2, L = 2 um at 2.5 uA) | every NMOS current source |
+| vbnc | its wide-swing cascode gate (W = 2, L = 0.5 um), unit V_DS near 0.18 V | sinks keep their current down to about 0.25 V |
+| vbp | gate of the PMOS unit (W = 4, L = 2 um at 2.5 uA) | every PMOS current source |
+| vbpc | its wide-swing cascode gate (W = 4, L = 0.5 um) | compliance to about vdd - 0.3 V |
+| vcm | vdd / 2, buffered | current inputs, outputs, detector and comparator inputs |
+| vz | z-node and OTA reference, 1.149 V at tt (1.095 to 1.208 V over the corners) | OTA ref inputs, servos |
+| vzh, vzk | vz buffered, and vz + 20 to 30 mV | node 2 and node 1 hold levels (the start kick) |
+
 ## Results
 
 The second release's figures come from the clean-clone run named **C5** here: `.ci/run` on a clone
