@@ -1,22 +1,7 @@
 * --------------------------------------------------------------------------------------------
 * bias.sp: bias, VCM, VZ and rdy
 * --------------------------------------------------------------------------------------------
-* lahqo bias: mirrors of the bench reference, the bias bus (vbn vbnc vbp vbpc), VCM, VZ, VZK,
-* the amplitude-loop reference sink (iamp), the DAC reference sink (idac), power-down and rdy.
-* The bus, as every block sizes its sources against it:
-*   vbn   gate of the NMOS unit source, nfet_01v8 W=2 L=2, at 2.5 uA
-*   vbnc  gate of its wide-swing cascode (nfet W=2 L=0.5): the unit's V_DS near 0.18 V, so a unit
-*         sink keeps its current down to about 0.25 V at its output
-*   vbp   gate of the PMOS unit source, pfet_01v8 W=4 L=2, at 2.5 uA
-*   vbpc  gate of its wide-swing cascode (pfet W=4 L=0.5), compliance to about vdd - 0.3 V
-*   vcm   vdd/2, buffered: p, n, the outputs, the detector and comparator inputs
-*   vz    z-node and OTA reference level: the gate of a replica nfet W=4 L=1 at 10 uA whose source
-*         is lifted so that the OTA tail node keeps the tail sink's headroom (design review R1):
-*         1.149 V at tt, 1.126 V at ss_cold, 1.208 V at ss_hot, 1.095 V at ff_cold (benches/bias.sp)
-*   vzh   vzi, buffered apart from vz: the node-2 hold level
-*   vzk   vzi + 20 to 30 mV, buffered: the node-1 hold level (the start kick)
-* Devices: nfet_01v8, pfet_01v8, cap_mim_m3_1 only.
-* Areas and perimeters in um (the models set scale=1u): ad=as=0.29*W, pd=ps=2*(W+0.29).
+* Areas and perimeters are in um, because the models set scale=1u: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 .subckt bias iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac vdd vss
 *
 * --- enable: enb for the pull-downs, en for the pull-ups ---

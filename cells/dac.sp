@@ -1,12 +1,9 @@
 * --------------------------------------------------------------------------------------------
 * dac.sp: tail code DAC
 * --------------------------------------------------------------------------------------------
-* lahqo code DAC: I_T = I_u (N_b + code), N_b = 56, I_u ~ 0.26 uA (I_T ~ 14.6 uA at code 0, ~31 uA at 64, ~80 uA at 255),
-* 8 binary wide-swing cascoded NMOS cells on a fixed base, each steered to the output or to a dump (vdd),
-* then a cascoded three-way copy (it2, it3, ita each SINK I_T, 1 % knee at code 255 0.18 V at ss_cold, 0.25 V at ss_hot).
-* I_u = I(xpm) / 9: rescale I_u with the multiplicity of the reference stack (xnr, xnrc, m=9) alone.
-* vbn, vbp, vbpc are not used inside (bus ports of the fixed port list).
-* Areas and perimeters in um (the models set scale=1u): ad=as=0.29*W, pd=ps=2*(W+0.29).
+* I_u is I(xpm) / 9, so it is rescaled with the multiplicity of the reference stack (xnr, xnrc)
+* alone. vbn, vbp and vbpc are bus ports of the fixed port list and are not used inside.
+* Areas and perimeters are in um, because the models set scale=1u: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 .subckt dac d0 d1 d2 d3 d4 d5 d6 d7 it2 it3 ita idac vbn vbnc vbp vbpc vdd vss
 *
 * --- reference: the bias sinks idac (2.5 uA) from a PMOS diode; a PMOS copy feeds 9 unit cells (diode-wired
