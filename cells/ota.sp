@@ -46,9 +46,10 @@ xs1b s1 in tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 * tail splitter for pair 2, matched to xs1
 xs2a s2 ref tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2b s2 in tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* feed-forward lead: 5 x 5 um MIM (~55 fF): 0.40 deg of lead at 5 MHz, halves the mirrors' 0.80 deg lag
-* (benches/cdta.sp at tt); top plate on s2, bottom plate on in (its substrate parasitic lands on the big z node)
-xcff s2 in sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* feed-forward lead: 10 x 10 um MIM (about 0.2 pF). The 5 x 5 um cap (55 fF) cancelled half of
+* the schematic's mirror lag but not the drawn cell's wiring, and the unshared path read 1.93 to
+* 2.49 deg extracted; top plate on s2, bottom plate on in (its substrate parasitic lands on the z node)
+xcff s2 in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 *
 * ---- PMOS mirrors: unit W=6 L=0.18 at I_T/2 (|Vgs| 0.90 V tt, 1.07 V ss_cold at 20 uA, so the
 * pair drains sit >= 0.6 V at ss_cold), each unit under its own cascode W=6 L=0.18 at vbpc

@@ -237,7 +237,7 @@ foreach net $trunks {
 # Bottom plate (in) sits on the doublet's in lane, top plate (s2) comes over metal5 from its trunk
 set cap_y $doublet_in_lane
 box [expr {$cap_x - 3.43}]um [expr {$cap_y - 2.7}]um [expr {$cap_x - 3.43}]um [expr {$cap_y - 2.7}]um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cff w 5 l 5
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cff w 10 l 10
 set s2_x [dict get $trunk_x s2]
 set bar_y [expr {$cap_y + 0.5}]
 rect metal4 [expr {$s2_x - 0.225}] [expr {$bar_y - 0.9}] [expr {$s2_x + 1.6}] [expr {$bar_y + 0.9}]

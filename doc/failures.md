@@ -299,6 +299,16 @@ block. Figures name the bench that showed them.
   conductance and with it the split between the doublet's pairs. Fix: each splitter is two halves,
   gates on in and on ref (-56 dBc alone).
 
+- **The extracted unshared path lagged 1.93 to 2.49 deg** (row cdta_unshared_phase, limit 1.6 deg,
+  run C5), against 0.97 deg on the schematic at tt. The drawn OTA's and CDU's wiring adds about
+  0.75 deg at tt, and the 55 fF lead capacitor was sized for the schematic alone. Fix: cff at
+  10 x 10 um (about 0.2 pF), drawn in layout/ota.tcl. The unshared path then reads 1.16 to 1.33
+  deg over the four corners (run gx_c10; 9 x 9 um gave 1.62 deg at ss_hot, run gx_c9). In the
+  phase bench at code 70 the quadrature error fell to 1.39 deg at tt, 1.23 at ss_cold, 1.04 at
+  ss_hot and 1.73 at ff_cold, with the amplitude 19.54 to 20.58 uA and io2/io1 -0.23 to -0.24 dB
+  (run gx_ph10); the frequency at tt fell from 5.12 to 4.93 MHz. Code 255 still gives 7.39 MHz at
+  ss_hot (range bench, run gx_rg10), and the stability bench reads as before (run gx_st10).
+
 ## top
 
 - **vz latched at 1.67 V during start-up** (whole oscillator at tt): with the tails on while the
