@@ -1,3 +1,6 @@
+* --------------------------------------------------------------------------------------------
+* cdu.sp: current differencing unit
+* --------------------------------------------------------------------------------------------
 * lahqo cdu: wide-swing cascoded current differencing unit, iz = ip - in.
 *
 * Ports: p, n  current inputs, held at vcm by a regulated common gate (low impedance)
@@ -95,10 +98,14 @@ xcn wn vbpc yn vdd sky130_fd_pr__pfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 
 * ---- NMOS wide-swing mirror of the n branch into z ----
 * diode-side cascode at the unit cascode density (20 uA)
 xdc wn vbnc mn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* diode: W=8 L=0.25 (not 16/0.5) cuts the gate capacitance on wn by 4 (n->z pole)
-xdd mn wn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* diode: W=8 L=1 for the DC error of z (node 2). At L=0.25 it ran in weak inversion (gm/Id 18 /V,
+* now 12) and its Vth mismatch with xzd gave most of node 2's offset (doc/failures.md, mismatch).
+* The slower wn adds lag to n -> z only, which carries signal in CDTA2 alone, outside the io1 path.
+* Note that V_DS is only 21 mV above V_DSAT at ff_cold and 50 mV at tt (runs g3_a1_op_ff_cold and
+* g3_a1_op_tt).
+xdd mn wn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * output cascode: z output conductance
 xzc z vbnc mz vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* copy of xdd, same V_DS through the matched cascodes
-xzd mz wn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* copy of xdd at its size, same V_DS through the matched cascodes
+xzd mz wn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends cdu

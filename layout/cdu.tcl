@@ -6,6 +6,7 @@
 # Every net gets a metal4 trunk at the right.
 
 # ---- rows, bottom up: type, then {left right gate w l} per device ----
+# The n-side mirror pair (mn, mz) is drawn at L = 1 for node 2's DC error (cells/cdu.sp).
 set rows {
     {nfet vss {
         {vss  sp   vbn  2 2} {vss  sn   vbn  2 2} {vss  sn   vbn  2 2} {vss  sp   vbn  2 2} {vss  sn   vbn  2 2} {vss  sp   vbn  2 2} {vss  sp   vbn  2 2} {vss  sn   vbn  2 2}
@@ -14,7 +15,7 @@ set rows {
     {nfet vss {
         {sp   p    vbnc 16 0.5} {yp   p    gp   30 0.15} {gp   sap  p    4 0.5}  {vdd  sap  vcm  4 0.5}
         {vdd  san  vcm  4 0.5}  {gn   san  n    4 0.5}  {yn   n    gn   30 0.15} {sn   n    vbnc 16 0.5}
-        {wn   mn   vbnc 16 0.5} {mn   vss  wn   8 0.25} {mz   vss  wn   8 0.25} {z    mz   vbnc 16 0.5}}}
+        {wn   mn   vbnc 16 0.5} {mn   vss  wn   8 1}    {mz   vss  wn   8 1}    {z    mz   vbnc 16 0.5}}}
     {pfet vdd {
         {vdd  yp   vbp  4 1}    {vdd  yn   vbp  4 1}    {vdd  yn   vbp  4 1}    {vdd  yp   vbp  4 1}
         {vdd  yp   vbp  4 1}    {vdd  yn   vbp  4 1}    {vdd  yn   vbp  4 1}    {vdd  yp   vbp  4 1}

@@ -431,6 +431,93 @@ adds devices moves the draws and only the counts compare.
   and CDU mirror units, which costs excess phase that cdta_unshared_phase already misses; it needs
   ota and cdu redrawn and is not done in this release.
 
+Row offset_node2 (bench offset, 40 samples at tt) missed by one sample: node 2 from -7.12 to
+4.96 uA (sigma 2.81 uA) and node 1 from -10.51 to 10.61 uA (sigma 4.95 uA), the same figures as C5
+(run g3_base_mm). The error was split by device group on that run's offset deck, run again by hand
+with the kit's mismatch confined to one group at a time. Every kit device outside the group had its
+mult raised by 1e8, which keeps its draw in the sequence but scales it to nothing, so a seed draws
+the same chip in every split and the groups' errors add up sample by sample (within 0.4 uA of the
+full draw at every seed). Seeds 1 to 8 were run, seed 2 being the sample that missed, with each
+group taken in all three CDTAs (build/g3_groups).
+
+The rms error of each group over the eight seeds, nominal offset removed, is listed below.
+
+| group | devices | node 1, uA | node 2, uA |
+|---|---|---|---|
+| all devices | | 4.79 | 3.12 |
+| CDU n-side mirror | xdd, xzd, xdc, xzc | 2.01 | 2.51 |
+| OTA PMOS mirror units | W = 6 L = 0.18 | 3.32 | 1.46 |
+| OTA NMOS mirror units | W = 4 L = 0.25 | 1.93 | 1.21 |
+| OTA pairs and splitters | | 1.18 | 0.58 |
+| CDU PMOS sources | xpp, xpn | 0.67 | 0.49 |
+| CDU sinks and their cascodes | xsp, xsn | 0.38 | 0.32 |
+| OTA cascodes | | 0.17 | 0.15 |
+| everything outside the CDTAs | bias, DAC, ampl, zcd, servos, top | 0.12 | 0.11 |
+| CDU amplifiers, common gates, xcp, xcn | | 0.03 | 0.02 |
+
+Sample 2's -7.07 uA held -5.63 uA from the CDU n-side mirror, almost all of it CDU3's (-5.69 uA
+with only CDU3's mirror drawn). Its xdd and xzd (W = 8 L = 0.25 at 20 uA) ran in weak inversion with
+a gm/Id of 18 /V, so the 14.5 mV between their threshold draws in that sample gave a 28 % copy
+error.
+
+Attempt 1 (kept): xdd and xzd at W = 8 L = 1 (gm/Id 12 /V, four times the gate area), drawn in
+layout/cdu.tcl (drc, lvs and pex pass). On the same eight draws, with the extracted CDU edited by
+hand, the mirror's node-2 rms fell from 2.51 to 0.68 uA and seed 2 from -7.07 to -3.05 uA. Over the
+40 samples node 2 spreads from -5.91 to 5.03 uA (sigma 2.60 uA, met) and node 1 from -10.12 to
+7.87 uA (sigma 4.84 uA) (run g3_a1_off). The new extraction changes the draw order, so these
+samples are not C5's chips. The n -> z path slows because wn carries more gate, which CDTA2 alone
+sees, and the io1 path does not pass through it. The table below compares the other figures with
+the unchanged cell (baseline runs g3_b_cdta at tt and ss_hot, g3_b_cdta_ss_cold, g3_b_cdta_ff_cold,
+g3_b_phase_tt and g3_b_phase_ff_cold, attempt runs g3_a1_cdta, g3_a1_cdta_ss_cold,
+g3_a1_cdta_ff_cold, g3_a1_phase_tt and g3_a1_phase_ff_cold). Each cell holds the figure before and
+after the change.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| cdta_unshared_phase, deg | 2.211, 2.213 | 2.032, 2.035 | 2.489, 2.490 | 1.925, 1.926 |
+| phi_n (n -> z lag), deg | 1.50, 2.28 | 1.44, 2.12 | 1.78, 2.58 | 1.23, 2.00 |
+| cdta_hd3, dBc | -51.94, -51.94 | -50.15, -50.15 | -51.67, -51.66 | -51.64, -51.64 |
+| cdta_zin, Ohm | 367.2, 367.2 | 820.2, 820.2 | 681.7, 681.7 | 272.1, 272.1 |
+| cdta_gz, uS | 0.85, 1.05 | 0.87, 1.47 | 4.03, 4.08 | 1.76, 2.63 |
+| phase error (bench phase), deg | 2.326, 2.373 | | | 2.627, 2.674 |
+| amplitude, uA | 20.16, 20.16 | | | 19.54, 19.53 |
+| io2/io1, dB | -0.134, -0.068 | | | -0.140, -0.057 |
+| f at code 70, MHz | 5.116, 5.156 | | | 6.465, 6.527 |
+| start overshoot, % | 0.28, 0.43 | | | 0.62, 0.61 |
+
+The phase bench over 12 mismatch samples at tt settles 10, as run m_mm did, and samples 3 and 8
+again have not settled by 36 us (run g3_a1_mm). The ten give phase errors from 2.11 to 2.54 deg and
+amplitudes from 18.43 to 22.63 uA. In the offset bench sample 8 holds -8.35 uA on node 1 (run
+g3_a1_off), which the OTA PMOS units of all three CDTAs share (seed 8 on the unchanged cell: -4.4,
+-1.9 and -2.9 uA from CDTA1, CDTA2 and CDTA3, build/g3_groups).
+
+The gz row is the peak of a ratio of derivatives and moves with the time steps, and its rise is
+such a peak. The ss_cold decks of runs g3_b_cdta_ss_cold and g3_a1_cdta_ss_cold were rerun by hand
+with the ratio written out over the z ramp (build/g3_gz). From vz - 0.14 to vz + 0.10 V it lies
+between 0.20 and 0.24 uS with the L = 1 mirror, against 0.23 to 0.28 uS before, and both peaks
+(1.47 and 0.87 uS) fall on one time point at vz - 0.026 V. With one and the same CDU (attempt 1 with
+W = 8 cascodes) the cdta deck at tt read 1.01 uS (run g3_a1b_cdta), and 0.40 and 0.62 uS when only
+the OTA was changed (attempts 2 and 3, build/g3_ph_P and build/g3_ph_N).
+
+The mirror's V_DS stands 50 mV above V_DSAT at tt, 89 mV at ss_hot and 21 mV at ff_cold (runs
+g3_a1_op_tt, g3_a1_op_ss_hot and g3_a1_op_ff_cold). Also tried in this attempt and not kept: the
+mirror's cascodes xdc and xzc at W = 8 instead of 16, to give the L = 1 pair more V_DS (runs
+g3_a1b_off and g3_a1b_cdta). A narrower cascode needs a larger Vgs, so it took the margin down to
+14 mV at tt instead (run g3_a1b_op).
+
+Attempt 2 (not kept): the OTA's PMOS mirror units at W = 6 L = 0.25 instead of L = 0.18. It was
+judged on the extracted netlists edited by hand, not redrawn, on top of attempt 1 with the W = 8
+cascodes. Over seeds 1 to 8 node 2's rms went from 1.51 to 1.45 uA and node 1's from 4.77 to
+4.32 uA (build/g3_groups), while the cdta deck at tt gave 1.360 deg of OTA lag against 1.154 and an
+unshared phase of 2.414 deg against 2.208 (build/g3_ph_P against run g3_a1b_cdta).
+
+Attempt 3 (not kept): the OTA's NMOS mirror units at W = 4 L = 0.5 instead of L = 0.25, judged in
+the same way: node 2 from 1.51 to 1.23 uA, node 1 from 4.77 to 4.27 uA, the OTA lag 1.405 deg and
+the unshared phase 2.460 deg at tt (build/g3_ph_N). Neither OTA change was drawn, because each adds
+0.2 to 0.25 deg to a lag that cdta_unshared_phase already misses, for 4 to 19 % of node 2's rms,
+while the phase bench at ff_cold leaves 0.33 deg to the 3 deg row after attempt 1. Node 1 (met)
+remains dominated by the OTA mirror units.
+
 ## simulation time (whole oscillator at ff_cold)
 
 - **Every ff_cold run of the whole oscillator took about 6 times as long as at tt** (the second
