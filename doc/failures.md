@@ -467,10 +467,9 @@ hand, the mirror's node-2 rms fell from 2.51 to 0.68 uA and seed 2 from -7.07 to
 7.87 uA (sigma 4.84 uA) (run g3_a1_off). The new extraction changes the draw order, so these
 samples are not C5's chips. The n -> z path slows because wn carries more gate, which CDTA2 alone
 sees, and the io1 path does not pass through it. The table below compares the other figures with
-the unchanged cell (baseline runs g3_b_cdta at tt and ss_hot, g3_b_cdta_ss_cold, g3_b_cdta_ff_cold,
-g3_b_phase_tt and g3_b_phase_ff_cold, attempt runs g3_a1_cdta, g3_a1_cdta_ss_cold,
-g3_a1_cdta_ff_cold, g3_a1_phase_tt and g3_a1_phase_ff_cold). Each cell holds the figure before and
-after the change.
+the unchanged cell (baseline runs g3_b_cdta at tt and ss_hot, g3_b_cdta_ss_cold, g3_b_cdta_ff_cold
+and g3_b_phase_CORNER, attempt runs g3_a1_cdta, g3_a1_cdta_ss_cold, g3_a1_cdta_ff_cold and
+g3_a1_phase_CORNER). Each cell holds the figure before and after the change.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -479,11 +478,14 @@ after the change.
 | cdta_hd3, dBc | -51.94, -51.94 | -50.15, -50.15 | -51.67, -51.66 | -51.64, -51.64 |
 | cdta_zin, Ohm | 367.2, 367.2 | 820.2, 820.2 | 681.7, 681.7 | 272.1, 272.1 |
 | cdta_gz, uS | 0.85, 1.05 | 0.87, 1.47 | 4.03, 4.08 | 1.76, 2.63 |
-| phase error (bench phase), deg | 2.326, 2.373 | | | 2.627, 2.674 |
-| amplitude, uA | 20.16, 20.16 | | | 19.54, 19.53 |
-| io2/io1, dB | -0.134, -0.068 | | | -0.140, -0.057 |
-| f at code 70, MHz | 5.116, 5.156 | | | 6.465, 6.527 |
-| start overshoot, % | 0.28, 0.43 | | | 0.62, 0.61 |
+| phase error (bench phase), deg | 2.326, 2.373 | 2.129, 2.177 | 1.975, 2.019 | 2.627, 2.674 |
+| amplitude, uA | 20.16, 20.16 | 20.05, 20.05 | 20.59, 20.59 | 19.54, 19.53 |
+| io2/io1, dB | -0.134, -0.068 | -0.135, -0.077 | -0.134, -0.079 | -0.140, -0.057 |
+| f at code 70, MHz | 5.116, 5.156 | 5.047, 5.081 | 4.120, 4.147 | 6.465, 6.527 |
+| start overshoot, % | 0.28, 0.43 | 0.80, 0.71 | 0.12, 0.12 | 0.62, 0.61 |
+
+The phase error grows by 0.04 to 0.05 deg at every corner and the frequency at code 70 by 0.6 to
+1.0 %, which the trim takes up. The cause of the phase change was not traced.
 
 The phase bench over 12 mismatch samples at tt settles 10, as run m_mm did, and samples 3 and 8
 again have not settled by 36 us (run g3_a1_mm). The ten give phase errors from 2.11 to 2.54 deg and
