@@ -485,7 +485,8 @@ g3_a1_phase_CORNER). Each cell holds the figure before and after the change.
 | start overshoot, % | 0.28, 0.43 | 0.80, 0.71 | 0.12, 0.12 | 0.62, 0.61 |
 
 The phase error grows by 0.04 to 0.05 deg at every corner and the frequency at code 70 by 0.6 to
-1.0 %, which the trim takes up. The cause of the phase change was not traced.
+1.0 % (the trim bench, whose search takes up such a shift, was not run). The cause of the phase
+change was not traced.
 
 The phase bench over 12 mismatch samples at tt settles 10, as run m_mm did, and samples 3 and 8
 again have not settled by 36 us (run g3_a1_mm). The ten give phase errors from 2.11 to 2.54 deg and
