@@ -267,6 +267,56 @@ block. Figures name the bench that showed them.
   stalled the same way (run q_ampl). Fix: every node of the bench 1 TOhm to ground (ngspice's
   rshunt; 1343 iterations for the same 300 ns) and 2 ns steps in the 9 MHz run, as in the 2.5
   MHz run. The detector's spread stays judged in the oscillator (row phase_amp).
+- **Row amplitude_loop_step: 34.7 % at ss_cold and no settled record at ss_hot** (bench refstep,
+  run C5). Three attempts, none kept: each breaks a row that C5 meets. The cell stays as in C5.
+  Attempt 1: the ramp's end. The ss_hot deck of run g2_base, rerun by hand with the ramp nodes
+  saved (g2_scr/base2_ssh), showed that the series device stops limiting by 16 us, but the target
+  copy's cascode stays in triode until y passes g1s (0.34 V), and the copy's current still rose
+  from 202 to 207 nA between 16 and 22 us as y followed rn up. A replica of xmr now sinks against
+  one reference finger (0.909 uA, 4.4 times the target) and, once it carries more, pulls rn to vdd
+  through xpc2; the two latch. With a plain switch the step gave 3.1 % at ss_hot (settled), 13.9 %
+  at ff_cold, 21.4 % at tt and 35.7 % at ss_cold (runs g2_a1_rs_*). Two reference fingers tripped
+  only at 21 us at ss_hot, and two replicas against one finger gave a 7.7 % bump at the trip there
+  (hand reruns g2_scr/a1_ssh and a1b_ssh). At ss_cold the envelope jumped 8.3 % above its settled
+  level at the trip, against 0.5 % at the end of the C5 netlist's ramp (g2_scr/a1_ssc, base_ssc).
+  y and ys are charged from vint through xmr when rn jumps: xmr's current rose to 210 nA against
+  202 nA settled, and vint dipped 7 mV (g2_scr/a3_ss_cold). Fix: after the trip rn is charged by
+  about 0.6 uA (0.14 V/us at ss_cold) from a vbp source; 2.5 uA still left a 4.3 % bump
+  (g2_scr/a3b_ss_cold). With that ramp end and rz as in C5 the step gave 2.6 % at ss_hot, 18.8 %
+  at ff_cold, 21.3 % at tt and 35.2 % at ss_cold (runs g2_e_rs_*). The phase bench's start
+  overshoot rose to 2.2, 3.1, 1.1 and 0.9 % at ff_cold, ss_cold, tt and ss_hot (runs g2_e_ph_*),
+  against 0.62 % for the C5 netlist at ff_cold (g2_scr/phorig_ff_cold). Benches ampl (ss_cold,
+  ff_cold) and reenable (all four corners) met their rows (runs g2_e_ampl_* and g2_e_re_*). But
+  bench recover at ss_cold gave no settled record: after the release io1 swung between about 5 and
+  63 uA until the end of the run (run g2_e_rec_ss_cold), where the C5 netlist settles in 13.0 us
+  (g2_scr/recorig_ss_cold). Not kept, because it breaks row recover_time.
+  Attempt 2: rz biased from a replica. With its gate at vdd, rz sits near threshold at ss_cold
+  (vint 0.87 V against vdd 1.7 V): 1.42 MOhm there and 287 kOhm at ff_cold for L = 6 (op deck
+  g2_scr/dc/rzh.sp, vint 30 mV above vdd/2). A W = 4 L = 1 rz had its gate held one replica Vgs
+  above a follower copy of vint, with 2.5 uA in 25, 18 or 12 replica fingers. ss_cold fell to
+  15.6, 16.4 and 17.0 %, but ff_cold rose to 27.7, 23.2 and 28.9 %, with a start peak 17 % above
+  the settled level for 12 fingers (hand reruns g2_scr/a2_*, a2b_* and a2c_*, with attempt 1). At
+  ff_cold the largest cycle comes within 1 us of the step. A larger proportional term pulls back
+  sooner the jump that the step gives at once through the bias currents (inferred, not probed), so
+  ff_cold needs the larger rz. Not kept.
+  Attempt 3: both in parallel, with attempt 1. The triode part at L = 10 keeps ff_cold's
+  proportional term, and a W = 1 L = 1 weak-inversion part on 36 replica fingers sets the floor at
+  ss_cold: rz 254, 357, 447 and 473 kOhm at ff_cold, tt, ss_cold and ss_hot, against 287, 497,
+  1420 and 857 kOhm (op deck g2_scr/dc/rzh36.sp). The step gave 21.8 % at ss_cold, 22.7 % at
+  ff_cold, 21.7 % at tt and 2.4 % at ss_hot (runs g2_f_rs_*). With 40 fingers it gave 22.3 to 24.4
+  % at ss_cold and 18.4 % at ff_cold, with 32 fingers 19.3 and 28.6 % (runs g2_a3_rs_*,
+  g2_scr/a3c_ss_cold, a3d_*). The phase bench's start overshoot was 3.3 % at ff_cold (run
+  g2_f_ph_ff_cold) against 0.62 % for the C5 netlist (g2_scr/phorig_ff_cold). But a second start
+  overshot the first by 1.69 points at ff_cold (run g2_f_re_ff_cold, row reenable_overshoot, limit
+  1), and the rz change alone by 3.95 points (g2_scr/rerz_ff_cold), against -0.04 for the C5
+  netlist (g2_scr/reorig_ff_cold). The second start's envelope peaks at 20.5 uA against 19.8 uA at
+  the first. Before rdy, vint, vi2, gz, a and sf agree within 3 mV between the starts, and rn sits
+  15 mV higher in the second (g2_scr/rep_rzonly). gz held low while disabled still gave 2.73
+  points (g2_scr/rep_rzonly_gz). Cause not found. Not kept, because it breaks a met row.
+  The hybrid recovered in 8.85 us at ss_cold (run g2_f_rec_ss_cold), met benches ampl at ss_cold
+  and ff_cold (runs g2_f_ampl_*), and left loop_stability at 31.43 deg at ff_cold (run
+  g2_f_st_ff_cold), as in C5. Its figures suggest that rz should track the corner as the hybrid
+  does; the re-enable difference at ff_cold is what to find next.
 
 ## cdta
 
