@@ -289,7 +289,8 @@ block. Figures name the bench that showed them.
   ff_cold) and reenable (all four corners) met their rows (runs g2_e_ampl_* and g2_e_re_*). But
   bench recover at ss_cold gave no settled record: after the release io1 swung between about 5 and
   63 uA until the end of the run (run g2_e_rec_ss_cold), where the C5 netlist settles in 13.0 us
-  (g2_scr/recorig_ss_cold). Not kept, because it breaks row recover_time.
+  (g2_scr/recorig_ss_cold). The plain switch fails the same way (g2_scr/reca1_ss_cold). Not kept,
+  because it breaks row recover_time.
   Attempt 2: rz biased from a replica. With its gate at vdd, rz sits near threshold at ss_cold
   (vint 0.87 V against vdd 1.7 V): 1.42 MOhm there and 287 kOhm at ff_cold for L = 6 (op deck
   g2_scr/dc/rzh.sp, vint 30 mV above vdd/2). A W = 4 L = 1 rz had its gate held one replica Vgs
