@@ -1,3 +1,6 @@
+* --------------------------------------------------------------------------------------------
+* ota.sp: multi-output OTA on a multi-tanh doublet
+* --------------------------------------------------------------------------------------------
 * lahqo ota: multi-output transconductor on an NMOS multi-tanh doublet.
 *
 * Ports: in, ref  inputs near VZ (in = the CDTA's z node, ref = vz)
@@ -11,7 +14,7 @@
 * NMOS copy of the other side, so x = w (I_d1 - I_d2) with no DC current.
 *
 * Why a doublet: Gm = 141 uS at I_T = 31 uA asks for Gm/I_T = 4.5 /V. A plain pair gets that only
-* in strong inversion, where Gm grows as sqrt(I_T) and the range rows fail. Two pairs with 7:1
+* in strong inversion, where Gm grows as sqrt(I_T) and the range rows fail. Two pairs with 10:1
 * device ratios and opposite offsets, each with half the tail, keep Gm nearly proportional to
 * I_T (exponent ~0.7 over 14.6..81 uA) at the same Gm/I_T, and their gm is flat over +-70 mV.
 * The single tail is split into the two half tails by two triode NMOS splitters, each made of two
@@ -31,24 +34,30 @@
 .subckt ota in ref tail xa xb xc xe xf vcm vbn vbnc vbp vbpc vdd vss
 *
 * ---- doublet ----
-* pair 1, in side: 7 x the ref side (offset n Ut ln 7 ~ 70 mV); W/L sets Gm = 141 uS at 31 uA
-xm1a d1 in s1 vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* pair 1, in side: 10 x the ref side (offset n Ut ln 10 ~ 80 mV). The ratio was 7 : 1. The wider
+* ratio takes back most of the Gm that the wider splitters add, and the larger device's lower V_GS
+* lifts the tail by about 9 mV more
+xm1a d1 in s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * pair 1, ref side
 xm1b d2 ref s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair 2, in side (mirror image of pair 1)
 xm2a d1 in s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair 2, ref side
-xm2b d2 ref s2 vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* tail splitter for pair 1: long and narrow enough to keep s1, s2 apart (W=8 makes Gm 15 % higher);
-* half on ref, half on in: its triode conductance then follows (in + ref)/2 - s1, not the common mode
-xs1a s1 ref tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1b s1 in tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2b d2 ref s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tail splitter for pair 1: triode, half on ref and half on in, so its conductance follows
+* (in + ref)/2 - s1 and not the common mode. At W = 2 the halves dropped 0.21 V at the code-255
+* tail and left the tail sink 49 mV under its knee at ss_hot. W = 5 drops about 0.1 V, but on the
+* 7 : 1 pair it raised Gm by 16 to 18 % because s1 and s2 sit less apart
+xs1a s1 ref tail vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xs1b s1 in tail vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * tail splitter for pair 2, matched to xs1
-xs2a s2 ref tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2b s2 in tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* feed-forward lead: 5 x 5 um MIM (~55 fF): 0.40 deg of lead at 5 MHz, halves the mirrors' 0.80 deg lag
-* (benches/cdta.sp at tt); top plate on s2, bottom plate on in (its substrate parasitic lands on the big z node)
-xcff s2 in sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xs2a s2 ref tail vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xs2b s2 in tail vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* feed-forward lead: 9 x 9 um MIM (~170 fF, was 5 x 5 um). The wider splitters shunt more of its
+* current into the tail and the longer pair row loads d1 and d2. At 7.5 x 7.5 um the drawn cell's
+* unshared lag was still 0.02 deg over the old cell's at the cold corners. Top plate on s2, bottom
+* plate on in, so its substrate parasitic lands on the big z node
+xcff s2 in sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 *
 * ---- PMOS mirrors: unit W=6 L=0.18 at I_T/2 (|Vgs| 0.90 V tt, 1.07 V ss_cold at 20 uA, so the
 * pair drains sit >= 0.6 V at ss_cold), each unit under its own cascode W=6 L=0.18 at vbpc

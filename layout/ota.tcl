@@ -20,13 +20,15 @@ set rows {
         {vss  cne2 n2   4 0.25} {cne2 xe   vbnc 8 0.25}}}
     {nfet vss {
         {vss  vss  vss  2 0.5}
+        {d2   s2   ref  2 0.5}  {d1   s1   in   2 0.5}  {d2   s2   ref  2 0.5}
         {d1   s1   in   2 0.5}  {d2   s2   ref  2 0.5}  {d1   s1   in   2 0.5}  {d2   s2   ref  2 0.5}
         {d1   s1   in   2 0.5}  {d2   s2   ref  2 0.5}  {d1   s1   in   2 0.5}  {d2   s1   ref  2 0.5}
         {d1   s2   in   2 0.5}  {d1   s1   in   2 0.5}  {d2   s2   ref  2 0.5}  {d1   s1   in   2 0.5}
         {d2   s2   ref  2 0.5}  {d1   s1   in   2 0.5}  {d2   s2   ref  2 0.5}  {d2   s2   ref  2 0.5}
+        {d1   s1   in   2 0.5}  {d2   s2   ref  2 0.5}  {d1   s1   in   2 0.5}
         {vss  vss  vss  2 0.5}}}
     {nfet vss {
-        {s1   tail ref  2 1}    {s2   tail in   2 1}    {s2   tail ref  2 1}    {s1   tail in   2 1}}}
+        {s1   tail ref  5 1}    {s2   tail in   5 1}    {s2   tail ref  5 1}    {s1   tail in   5 1}}}
     {pfet vdd {
         {vdd  cpe1 d1   6 0.18} {cpe1 xe   vbpc 6 0.18}
         {vdd  cpa  d1   6 0.18} {cpa  xa   vbpc 6 0.18}
@@ -204,7 +206,7 @@ foreach net $trunks {
     dict set trunk_x $net [expr {$width + $trunk_x0 + $i * $trunk_pitch}]
     incr i
 }
-set cap_x [expr {[dict get $trunk_x s2] + 5.2}]
+set cap_x [expr {[dict get $trunk_x s2] + 7.2}]
 dict for {net list} $pieces {
     set tx [dict get $trunk_x $net]
     set lane_ys {}
@@ -237,7 +239,7 @@ foreach net $trunks {
 # Bottom plate (in) sits on the doublet's in lane, top plate (s2) comes over metal5 from its trunk
 set cap_y $doublet_in_lane
 box [expr {$cap_x - 3.43}]um [expr {$cap_y - 2.7}]um [expr {$cap_x - 3.43}]um [expr {$cap_y - 2.7}]um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cff w 5 l 5
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cff w 9 l 9
 set s2_x [dict get $trunk_x s2]
 set bar_y [expr {$cap_y + 0.5}]
 rect metal4 [expr {$s2_x - 0.225}] [expr {$bar_y - 0.9}] [expr {$s2_x + 1.6}] [expr {$bar_y + 0.9}]

@@ -100,7 +100,8 @@ block. Figures name the bench that showed them.
   50 mV), still open. A cascoded sink needs about 8 U_T at a 1 % criterion, some 0.24 V at 85 C, while
   the OTA tail runs at 0.19 V there (vz 1.208 V less the pair's V_GS and the splitter's drop at
   81 uA). The DAC cannot close this gap. The tail node has to rise at code 255 (vz in the bias
-  cell, or the OTA's splitter and pair).
+  cell, or the OTA's splitter and pair). Fixed in the OTA (## cdta): 64.0 mV at ss_hot, run
+  g1_k2_ssh.
 - **The tails reached 2.5 times their current just as the loop was released** (phase bench at
   ff_cold, its deck run again to 4 us with the DAC's nodes saved). The copies' cascode gate vbcc,
   a single W = 0.42 diode fed I_T/48 (0.7 uA at code 70), charges the cascode gates of 112 units
@@ -298,6 +299,92 @@ block. Figures name the bench that showed them.
   the z node's single-ended swing (a common-mode swing of half of it) moved their triode
   conductance and with it the split between the doublet's pairs. Fix: each splitter is two halves,
   gates on in and on ref (-56 dBc alone).
+- **gz missed at every corner, for two causes** (row cdta_gz, 0.85 to 4.03 uS; runs g1_base,
+  g1_base_tt, g1_base_ss_cold and g1_base_ff_cold repeat C5's figures). A DC sweep of xc1's z
+  over VZ +- 0.15 V, on each run's own deck and supply (decks g1_exp/CORNER_probe), shows the
+  CDU's own conductance. At ss_hot (1.7 V, 85 C) the folded PMOS common gate xcp leaves
+  saturation at the top of the swing. y sits at 1.384 V and xcp's V_SD reaches its V_DSsat
+  (0.127 against 0.123 V) at VZ + 0.06 V, so gz grows from 0.31 uS at VZ to 2.86 uS at
+  VZ + 0.12 V and 4.43 uS at VZ + 0.15 V. The PMOS sources at y (V_SD 0.29 to 0.32 V against
+  0.217 V), the NMOS output cascode (V_DS 0.8 V or more) and its copy (0.25 V against 0.09 V)
+  stay in saturation at both ends. At tt, ss_cold and ff_cold every device stays in saturation
+  over the whole swing, and gz is 0.22 to 0.37 uS in DC.
+  At those three corners the bench's figure comes from vcm. xc4 and xc5 keep their 1 MHz sines
+  through the gz transient and their outputs return into vcm, which then swings by 60 mV or more
+  in the window (0.87 to 1.00 V at tt). p and n follow vcm, and the small difference between
+  their capacitances reaches z. With those two sines at zero in a copy of the deck, gz at tt is
+  0.256 uS (g1_exp/tt_sinesoff). With xc1's outputs also on the vcm copy, it is 0.255, 0.339 and
+  0.345 uS at tt, ss_cold and ff_cold, and still 4.04 uS at ss_hot (g1_exp/CORNER_quiet). The
+  bench was not changed. Returning the outputs of xc4 and xc5 to vcm3, as xc3's already are, or
+  holding their sines at zero until the Gm runs would remove this part.
+  At ss_hot the stack does not fit in the supply. vdd - VZ is 0.50 V, and the sources' V_DSsat
+  (0.217 V, the overdrive of the vbp bus), xcp's (0.12 to 0.14 V) and the 0.138 V of swing that
+  the measure reaches take all of it. Moving y only moves margin between xcp and the sources. In
+  the DC sweep gz stays under 0.5 uS only while z is below about 1.235 V, so VZ would have to sit
+  near 1.10 V at ss_hot, 100 mV lower, which the OTA tail cannot give up (next note).
+  Attempt 1: xcp and xcn at W = 24 L = 0.5, and in the DC sweep also L = 0.7 and 1, to raise y.
+  y rose by 39, 80 and 114 mV, but the sources lost the same V_SD (0.20 V at L = 1, under their
+  V_DSsat), and gz at VZ + 0.12 V stayed at 2.5 to 2.6 uS. The bench's deck on the extracted
+  netlist so edited gave 4.03 uS at L = 0.5 and an unshared phase of 2.69 deg against 2.49
+  (g1_exp/ss_hot_cp05). Not kept.
+  Attempt 2: VZ about 35 mV lower (the replica's vq diode at L = 2 instead of 2.5). gz at ss_hot
+  fell to 1.98 uS, but the 5 MHz tail margin at ss_cold fell from 60.1 to 30.9 mV, a met row,
+  and the code-255 margin to -79.4 mV (runs g1_vq2_ssh and g1_vq2_ssc). Not kept.
+  Attempt 3: xcp's gate 50 mV above vbpc, as a vbpc that rises with temperature would set it (a
+  source inside a copy of the extracted CDU). gz at ss_hot was 3.25 uS (deck
+  g1_base/spec/cdta/ss_hot/ofs.sp). As in attempt 1, the higher y takes its margin from the
+  sources. Not kept.
+- **The code-255 tail was 49 mV under the sink's knee at ss_hot** (row cdta_tail_margin_255, run
+  g1_base). At 81 uA the tail node sits at 0.204 V. vz is 1.201 V, the pair's V_GS 0.79 V, and
+  the splitters drop 0.206 V (s1 and s2 at 0.410 V), against a knee of 0.239 V. The tail needs
+  about 100 mV more, and about 200 mV with the VZ that the gz row asks for.
+  Attempt 1: wider splitters, on the bench's deck with the extracted netlist edited. W = 4 gave
+  34.3 mV and W = 8 gave 88.5 mV, but Gm rose by 12 and 28 %, HD3 went from -51.7 to -46.5 and
+  -44.2 dBc and the unshared phase from 2.49 to 2.65 and 2.82 deg. The lower splitter resistance
+  sends more of cff's lead current into the tail (g1_exp/ss_hot_sp4 and ss_hot_sp8). Not kept.
+  Attempt 2: the pair's fingers at W = 4, the 7 : 1 ratio kept. The margin was -32.1 mV, Gm 4.5 %
+  higher and the unshared phase 2.60 deg (g1_exp/ss_hot_pair4). Not kept.
+  Attempt 3: splitter halves at W = 5 and a larger cff, drawn and extracted (layout/ota.tcl, with
+  drc, lvs and pex passing). The first cut kept the 7 : 1 pair with cff at 7.5 x 7.5 um. It gave
+  55.4 mV at ss_hot, an unshared phase of 2.40 deg against 2.49 and HD3 of -45.5 dBc (run
+  g1_t3_ssh), but Gm at the 31 uA tail rose by 16 to 18 % and the drawn cell's row ota_gm read
+  214.3 uS at ss_cold and 216.3 uS at ff_cold against its 200 uS limit (180.0 and 184.5 uS
+  before, signoff/ota.toml). A percent of Gm bought about 6 mV of tail through the splitters and
+  about 4 mV through the pair, so the Gm had to come back another way. A wider pair ratio lowers
+  the doublet's Gm at the centre, and its larger device has the lower V_GS. Fix: the pair at
+  10 : 1 (three more W = 2 fingers on each large side), the splitter halves at W = 5 and cff at
+  9 x 9 um, the cap 2 um further right. At 7.5 x 7.5 um the drawn cell's unshared phase was 2.05
+  and 1.94 deg at ss_cold and ff_cold, 0.02 deg over the old cell's (runs g1_k_ssc, g1_k_ffc).
+  ota_gm now reads 163.5, 190.4, 145.5 and 189.6 uS at tt, ss_cold, ss_hot and ff_cold. The
+  bench gives these figures on the drawn cell (runs g1_k2_tt, g1_k2_ssc, g1_k2_ssh and
+  g1_k2_ffc), with the old cell's in parentheses (runs g1_base_tt, g1_base_ss_cold, g1_base and
+  g1_base_ff_cold).
+
+  | figure | tt | ss_cold | ss_hot | ff_cold |
+  |---|---|---|---|---|
+  | tail margin at 81 uA, mV | 57.4 (-38.5) | 31.0 (-50.2) | 64.0 (-49.4) | 47.0 (-29.7) |
+  | tail margin at 31 uA, mV | 154.2 (89.1) | 117.0 (60.1) | 182.3 (106.0) | 105.9 (53.5) |
+  | unshared phase, deg | 1.93 (2.21) | 1.81 (2.03) | 2.11 (2.49) | 1.74 (1.93) |
+  | HD3, dBc | -54.1 (-51.9) | -49.7 (-50.2) | -53.0 (-51.7) | -53.4 (-51.6) |
+  | Gm at 31 uA, uS | 162.6 (157.5) | 189.1 (179.0) | 144.6 (139.5) | 188.6 (183.4) |
+  | Zin, Ohm | 367 (367) | 821 (820) | 682 (682) | 273 (272) |
+  | gz, uS | 0.63 (0.85) | 1.06 (0.87) | 3.87 (4.03) | 1.65 (1.76) |
+
+  The phase bench at code 70 (runs g1_k2_ph_tt and g1_k2_ph_ssh against g1_base_ph_tt and
+  g1_base_ph_ssh, the old cell on the same commit, in parentheses) gives these figures, with THD
+  read by tools/wave.py from the same record.
+
+  | figure | tt | ss_hot |
+  |---|---|---|
+  | f, MHz | 5.087 (5.116) | 4.122 (4.120) |
+  | THD, dBc | -51.1 (-45.6) | -49.9 (-43.9) |
+  | phase error, deg | 1.98 (2.33) | 1.64 (1.98) |
+  | io1, uA | 20.16 (20.16) | 20.58 (20.59) |
+  | io2/io1, dB | -0.24 (-0.13) | -0.24 (-0.13) |
+  | start overshoot, % | 0.34 (0.28) | 0.26 (0.12) |
+
+  The cell grew from 7034 to 9298 um2. The range, trim, offset, stability and mismatch benches
+  were not run on it.
 
 ## top
 
