@@ -370,21 +370,25 @@ block. Figures name the bench that showed them.
   | Zin, Ohm | 367 (367) | 821 (820) | 682 (682) | 273 (272) |
   | gz, uS | 0.63 (0.85) | 1.06 (0.87) | 3.87 (4.03) | 1.65 (1.76) |
 
-  The phase bench at code 70 (runs g1_k2_ph_tt and g1_k2_ph_ssh against g1_base_ph_tt and
-  g1_base_ph_ssh, the old cell on the same commit, in parentheses) gives these figures, with THD
-  read by tools/wave.py from the same record.
+  The phase bench at code 70 gives these figures (runs g1_k2_ph_tt, g1_k2_ph_ssc, g1_k2_ph_ssh and
+  g1_k2_ph_ffc), with the old cell's on the same commit in parentheses (runs g1_base_ph_tt,
+  g1_base_ph_ssc, g1_base_ph_ssh and g1_base_ph_ffc). THD is read by tools/wave.py from the same
+  records.
 
-  | figure | tt | ss_hot |
-  |---|---|---|
-  | f, MHz | 5.087 (5.116) | 4.122 (4.120) |
-  | THD, dBc | -51.1 (-45.6) | -49.9 (-43.9) |
-  | phase error, deg | 1.98 (2.33) | 1.64 (1.98) |
-  | io1, uA | 20.16 (20.16) | 20.58 (20.59) |
-  | io2/io1, dB | -0.24 (-0.13) | -0.24 (-0.13) |
-  | start overshoot, % | 0.34 (0.28) | 0.26 (0.12) |
+  | figure | tt | ss_cold | ss_hot | ff_cold |
+  |---|---|---|---|---|
+  | f, MHz | 5.087 (5.116) | 5.134 (5.046) | 4.122 (4.120) | 6.390 (6.465) |
+  | THD, dBc | -51.1 (-45.6) | -48.1 (-46.9) | -49.9 (-43.9) | -49.4 (-45.0) |
+  | phase error, deg | 1.98 (2.33) | 1.90 (2.13) | 1.64 (1.98) | 2.32 (2.63) |
+  | io1, uA | 20.16 (20.16) | 20.03 (20.05) | 20.58 (20.59) | 19.53 (19.54) |
+  | io2/io1, dB | -0.24 (-0.13) | -0.24 (-0.13) | -0.24 (-0.13) | -0.25 (-0.14) |
+  | start overshoot, % | 0.34 (0.28) | 0.69 (0.80) | 0.26 (0.12) | 0.65 (0.62) |
 
-  The cell grew from 7034 to 9298 um2. The range, trim, offset, stability and mismatch benches
-  were not run on it.
+  The range bench gives 3.165 and 12.68 MHz at codes 0 and 255 at ff_cold, and 2.039 and
+  7.944 MHz at ss_hot (runs g1_k2_rg_ffc and g1_k2_rg_ssh), against 3.22, 12.55, 2.06 and
+  7.67 MHz in run C5.
+  The cell grew from 7034 to 9298 um2. The trim, offset, stability and mismatch benches and the
+  range bench at tt and ss_cold were not run on it.
 
 ## top
 
