@@ -387,8 +387,22 @@ block. Figures name the bench that showed them.
   The range bench gives 3.165 and 12.68 MHz at codes 0 and 255 at ff_cold, and 2.039 and
   7.944 MHz at ss_hot (runs g1_k2_rg_ffc and g1_k2_rg_ssh), against 3.22, 12.55, 2.06 and
   7.67 MHz in run C5.
-  The cell grew from 7034 to 9298 um2. The trim, offset, stability and mismatch benches and the
-  range bench at tt and ss_cold were not run on it.
+  The trim bench at tt and ss_hot gives these figures on the new cell (runs g1_k2_tr_tt and
+  g1_k2_tr_ssh), with run C5's in parentheses.
+
+  | figure | tt | ss_hot |
+  |---|---|---|
+  | code, f_trim in MHz | 67, 5.007 (66, 5.005) | 105, 5.011 (106, 5.006) |
+  | thd, dBc | -52.6 (-45.9) | -49.1 (-43.2) |
+  | phase, deg | 1.93 (2.27) | 1.97 (2.31) |
+  | amplitude, uA | 20.22 (20.23) | 20.63 (20.64) |
+  | io2/io1, dB | -0.24 (-0.14) | -0.22 (-0.12) |
+  | start_overshoot, % | -0.02 (-0.07) | -0.02 (-0.02) |
+  | idd, mA | 1.179 (1.171) | 1.379 (1.380) |
+
+  idd at tt is 21 uA under its 1.2 mA limit, 8 uA closer than before. The cell grew from 7034 to
+  9298 um2. The offset, stability and mismatch benches, the trim bench at ss_cold and ff_cold and
+  the range bench at tt and ss_cold were not run on it.
 
 ## top
 
