@@ -1,55 +1,39 @@
-* lahqo ota: multi-output transconductor on an NMOS multi-tanh doublet.
-*
-* Ports: in, ref  inputs near VZ (in = the CDTA's z node, ref = vz)
-*        tail     common node of the pair: an EXTERNAL cascoded NMOS sink pulls I_T out of it
-*        xa xb    +1x outputs, xc -1x, xe +2x, xf -2x; "+" = current LEAVING the pin when
-*                 v(in) > v(ref); the outputs sit at VCM (low-impedance loads)
-*        vcm vbn vbnc vbp vbpc  bias bus; vbpc and vbnc gate the mirror cascodes
-*
-* "in" drives xm1a and xm2a, whose joined drain d1 is copied by PMOS to the "+" outputs; ref
-* drives xm1b and xm2b (drain d2), copied by PMOS to the "-" outputs. Each output also sinks an
-* NMOS copy of the other side, so x = w (I_d1 - I_d2) with no DC current.
-*
-* Why a doublet: Gm = 141 uS at I_T = 31 uA asks for Gm/I_T = 4.5 /V. A plain pair gets that only
-* in strong inversion, where Gm grows as sqrt(I_T) and the range rows fail. Two pairs with 7:1
-* device ratios and opposite offsets, each with half the tail, keep Gm nearly proportional to
-* I_T (exponent ~0.7 over 14.6..81 uA) at the same Gm/I_T, and their gm is flat over +-70 mV.
-* The single tail is split into the two half tails by two triode NMOS splitters, each made of two
-* halves with their gates on in and on ref, so that the split does not move with the pair's common
-* mode: with both gates on ref the z node's single-ended swing moved the split at f and gave HD2 of
-* -30.6 dBc at 66 mV peak; with the halves, -56 dBc (doc/failures.md).
-*
-* Speed (excess phase at 5 MHz): the mirrors are short-channel units (PMOS W=6 L=0.18, fT ~5 GHz
-* against ~1.6 GHz for W=12 L=0.35), so the diode nodes d1, d2 carry ~45 fF, not ~160 fF.
-* Offset: every mirror is a wide-swing cascoded one (cascodes at vbpc, vbnc, one cascode per
-* unit), so the diode and its copies see the same V_DS whatever the output level; the
-* short-channel units alone would copy 5 to 10 % off between the diode's V_DS and vcm.
-* Lead: cff feeds a small current proportional to d v(in)/dt into s2; pair 2 (ref side 7x)
-* passes 7/8 of it to d2 and 1/8 to d1, which leads every output by ~ k cff / C_z at the
-* oscillation (w0 = Gm/C_z), a fixed fraction of the mirror lag over codes; no node of the
-* mirrors is loaded by it.
+* --------------------------------------------------------------------------------------------
+* ota.sp: multi-output OTA on a multi-tanh doublet
+* --------------------------------------------------------------------------------------------
+* A plain pair reaches Gm / I_T = 4.5 /V only in strong inversion, where Gm grows as sqrt(I_T) and
+* the range rows fail. The doublet (two pairs at 10 : 1 with opposite offsets, half the tail each)
+* keeps Gm nearly proportional to I_T and flat over +-70 mV.
+* The mirrors are short-channel units (PMOS W = 6 L = 0.18) under their own cascodes, so d1 and d2
+* carry about 45 fF and the copies see the diode's V_DS at any output level.
+* cff feeds a current proportional to d v(in)/dt into s2, and pair 2 passes most of it to d2. This
+* leads every output by a fixed fraction of the mirror lag over the codes without loading the mirrors.
 .subckt ota in ref tail xa xb xc xe xf vcm vbn vbnc vbp vbpc vdd vss
 *
 * ---- doublet ----
-* pair 1, in side: 7 x the ref side (offset n Ut ln 7 ~ 70 mV); W/L sets Gm = 141 uS at 31 uA
-xm1a d1 in s1 vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* pair 1, in side: 10 x the ref side (offset n Ut ln 10 ~ 80 mV). The ratio was 7 : 1. The wider
+* ratio takes back most of the Gm that the wider splitters add, and the larger device's lower V_GS
+* lifts the tail by about 9 mV more
+xm1a d1 in s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * pair 1, ref side
 xm1b d2 ref s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair 2, in side (mirror image of pair 1)
 xm2a d1 in s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair 2, ref side
-xm2b d2 ref s2 vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* tail splitter for pair 1: long and narrow enough to keep s1, s2 apart (W=8 makes Gm 15 % higher);
-* half on ref, half on in: its triode conductance then follows (in + ref)/2 - s1, not the common mode
-xs1a s1 ref tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1b s1 in tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2b d2 ref s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tail splitter for pair 1: triode, half on ref and half on in, so its conductance follows
+* (in + ref)/2 - s1 and not the common mode. At W = 2 the halves dropped 0.21 V at the code-255
+* tail and left the tail sink 49 mV under its knee at ss_hot. W = 5 drops about 0.1 V, but on the
+* 7 : 1 pair it raised Gm by 16 to 18 % because s1 and s2 sit less apart
+xs1a s1 ref tail vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xs1b s1 in tail vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * tail splitter for pair 2, matched to xs1
-xs2a s2 ref tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2b s2 in tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* feed-forward lead: 10 x 10 um MIM (about 0.2 pF). The 5 x 5 um cap (55 fF) cancelled half of
-* the schematic's mirror lag but not the drawn cell's wiring, and the unshared path read 1.93 to
-* 2.49 deg extracted; top plate on s2, bottom plate on in (its substrate parasitic lands on the z node)
-xcff s2 in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xs2a s2 ref tail vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xs2b s2 in tail vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* feed-forward lead: 12 x 12 um MIM (about 0.3 pF, was 5 x 5 um). The drawn cell's wiring lags
+* more than the schematic's mirrors, and the wider splitters shunt more of the lead into the tail.
+* Top plate on s2, bottom plate on in, so its substrate parasitic lands on the big z node
+xcff s2 in sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 *
 * ---- PMOS mirrors: unit W=6 L=0.18 at I_T/2 (|Vgs| 0.90 V tt, 1.07 V ss_cold at 20 uA, so the
 * pair drains sit >= 0.6 V at ss_cold), each unit under its own cascode W=6 L=0.18 at vbpc
