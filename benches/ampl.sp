@@ -47,6 +47,9 @@ bamp amp 0 v = (1-v(mode))*exp(min(v(la),3.5)) + v(mode)*v(aol)
 bp 0 ipk_p i = 1e-6*v(amp)*sin(2*pi*v(fr)*time)*(v(run)+v(mode))
 bn 0 ipk_n i = -1e-6*v(amp)*sin(2*pi*v(fr)*time)*(v(run)+v(mode))
 * CDTA3's x outputs: about 50 fF each
+* DC on the detector inputs, zero but in runs 5 and 6
+idcp 0 ipk_p dc 0
+idcn 0 ipk_n dc 0
 cpp ipk_p 0 50f
 cpn ipk_n 0 50f
 
@@ -92,6 +95,7 @@ meas tran dmin avg v(dl) from=33u to=34u
 meas tran vp2 max v(ipk_p) from=33u to=34u
 meas tran vm2 min v(ipk_p) from=33u to=34u
 let rect_err_pct = 100*(abs(irect)/(10e-6*2/pi/32) - 1)
+set irect5m = "$&irect"
 let delta_max_pct = 100*dmax
 let delta_min_pct = 100*dmin
 let vpin12_mv = 1e3*(vp2-vm2)/2
@@ -117,5 +121,35 @@ let irt = @m.xa.xqo.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhp.xko.msky130_fd_pr__pf
 meas tran irect avg irt from=2u to=4.8u
 let rect_err_9m_pct = 100*(abs(irect)/(10e-6*2/pi/32) - 1)
 print rect_err_9m_pct
+
+* ---- runs 5 and 6: +7 uA and -7 uA of DC on both inputs at 10 uA, 5 MHz ----
+* The reading's change against run 2 over the same window is the detector's DC error.
+reset
+alter vmode dc=1
+alter vfr dc=5e6
+alter idcp dc=7u
+alter idcn dc=7u
+save @m.xa.xqo.msky130_fd_pr__pfet_01v8[id] @m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id] @m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
+tran 2n 5.2u 0 2n uic
+let irt = @m.xa.xqo.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
+meas tran irect avg irt from=2u to=5u
+let dcp = 100*(irect/$irect5m - 1)
+set dcp = "$&dcp"
+reset
+alter vmode dc=1
+alter vfr dc=5e6
+alter idcp dc=-7u
+alter idcn dc=-7u
+save @m.xa.xqo.msky130_fd_pr__pfet_01v8[id] @m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id] @m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
+tran 2n 5.2u 0 2n uic
+let irt = @m.xa.xqo.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
+meas tran irect avg irt from=2u to=5u
+let dcm = 100*(irect/$irect5m - 1)
+let dcp = $dcp
+let detector_dc_pct = dcp
+if abs(dcm) > abs(dcp)
+  let detector_dc_pct = dcm
+end
+print dcp dcm detector_dc_pct
 .endc
 .end

@@ -33,14 +33,14 @@ xk4 tail vbcc mt  vss sky130_fd_pr__nfet_01v8 w=4    l=0.5 m=32 mult=32
 .ends tsink
 
 * ---- xc1: p input, supply current, offsets, gz ----
-* The x outputs are held at vcm, as in the oscillator, where they feed low-impedance inputs.
+* The x outputs are held at the vcm copy (below), as in the oscillator, where they feed low-impedance inputs.
 ip1 0 p1 dc 0 ac 1
 vz1 z1 vz pwl(0 0 0.5u -0.15 3u 0.15)
-vxa1 xa1 vcm 0
-vxb1 xb1 vcm 0
-vxc1 xc1 vcm 0
-vxe1 xe1 vcm 0
-vxf1 xf1 vcm 0
+vxa1 xa1 vcm3 0
+vxb1 xb1 vcm3 0
+vxc1 xc1 vcm3 0
+vxe1 xe1 vcm3 0
+vxf1 xf1 vcm3 0
 xc1 p1 n1 z1 xa1 xb1 xc1 xe1 xf1 t1 vz vcm vbn vbnc vbp vbpc vdd1 0 cdta
 xs1 t1 vdd 0 tsink it=31u
 * ---- xc2: n input ----
@@ -60,14 +60,16 @@ vxb3 xb3 vcm3 0
 vxc3 xc3 vcm3 0
 vxe3 xe3 vcm3 0
 vxf3 xf3 vcm3 0
-vxa4 xa4 vcm 0
-* xc3's outputs return to a copy of vcm. Into vcm itself, their net current (15 uA at a steered pair,
-* 70 uA peak in the Gm transient) moved the bias cell's vcm and every mirror with it.
+vxa4 xa4 vcm3 0
+* The outputs of xc3 to xc5 return to a copy of vcm. Into vcm itself, their net current (15 uA at
+* a steered pair, 70 uA peak in the Gm transient) moved the bias cell's vcm and every mirror with
+* it, and xc4's and xc5's 1 MHz sines, still running in the gz transient, swung vcm by 60 mV and
+* reached z1 through p1 and n1.
 evcm3 vcm3 0 vcm 0 1
-vxa5 xa5 vcm 0
+vxa5 xa5 vcm3 0
 xc3 p3 n3 z3 xa3 xb3 xc3 xe3 xf3 t3 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
-xc4 p4 n4 z4 xa4 vcm vcm vcm vcm t4 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
-xc5 p5 n5 z5 xa5 vcm vcm vcm vcm t5 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
+xc4 p4 n4 z4 xa4 vcm3 vcm3 vcm3 vcm3 t4 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
+xc5 p5 n5 z5 xa5 vcm3 vcm3 vcm3 vcm3 t5 vz vcm vbn vbnc vbp vbpc vdd 0 cdta
 vt3 t3 ts3 0
 ib3 vdd ts3 dc 0
 xs3 ts3 vdd 0 tsink it=31u

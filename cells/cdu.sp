@@ -1,23 +1,11 @@
 * --------------------------------------------------------------------------------------------
 * cdu.sp: current differencing unit
 * --------------------------------------------------------------------------------------------
-* lahqo cdu: wide-swing cascoded current differencing unit, iz = ip - in.
-*
-* Ports: p, n  current inputs, held at vcm by a regulated common gate (low impedance)
-*        z     high-impedance output into the external grounded capacitor, near VZ;
-*              current flowing INTO p flows OUT of z, current flowing INTO n flows INTO z
-*        vcm vbn vbnc vbp vbpc  bias bus (cells/bias.sp states its law)
-*
-* Each input: a cascoded NMOS sink pulls I_S = 20 uA out of the input node; a common-gate NMOS
-* (m1) returns I_S - i_in from its drain y, and a local amplifier (half differential pair against
-* vcm) drives the gate of m1 so the input sits at vcm; |Zin| at 5 MHz is about 0.2 kOhm at tt and 0.8 kOhm at ss_cold, where the amplifier load (xlp) is near triode with its gate node at vdd - 0.08 V. The PMOS
-* source at y gives 2 I_S = 40 uA, so I_0 + i_in = 20 uA + i_in flows through the PMOS common gate
-* m3 (gate vbpc) out of y.
-*   p side: m3p drains straight into z (folded cascode, no mirror): z gets I_0 + ip.
-*   n side: m3n drains into a wide-swing cascoded NMOS diode, whose cascoded copy sinks
-*           I_0 + in from z.
-* So the current leaving z is ip - in, zero at DC. Signal up to +-15 uA on each input keeps
-* every branch above 5 uA. Supply current 2 x 40 + 2 x 5 = 90 uA.
+* Each input is a regulated common gate: a cascoded sink pulls I_S = 20 uA out of the input, m1
+* returns I_S - i_in from y, and a half pair against vcm drives m1's gate. The p side folds
+* straight into z and the n side goes through a cascoded NMOS mirror, so z carries ip - in with
+* no DC. At ss_cold the amplifier load (xlp) sits near triode, and |Zin| at 5 MHz rises from
+* about 0.2 kOhm (tt) to 0.8 kOhm.
 .subckt cdu p n z vcm vbn vbnc vbp vbpc vdd vss
 *
 * ---- p input ----

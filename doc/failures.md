@@ -464,6 +464,18 @@ block. Figures name the bench that showed them.
   ss_hot and 1.73 at ff_cold, with the amplitude 19.54 to 20.58 uA and io2/io1 -0.23 to -0.24 dB
   (run gx_ph10); the frequency at tt fell from 5.12 to 4.93 MHz. Code 255 still gives 7.39 MHz at
   ss_hot (range bench, run gx_rg10), and the stability bench reads as before (run gx_st10).
+  With the wider splitters and the 10 : 1 pair above, and the CDU's n-side mirror at L = 1 um
+  (section mismatch), the lead capacitor went to 12 x 12 um (about 0.3 pF), because the splitters
+  shunt more of its current into the tail. The unshared path then reads 1.20 to 1.27 deg over the
+  corners (run gx_c12), and the phase bench at code 70 gives 0.98 to 1.68 deg of quadrature error
+  with the amplitude 19.53 to 20.57 uA (run gx_ph12).
+
+- **The cdta bench read gz of 0.85 to 1.76 uS at tt, ss_cold and ff_cold** (run C5), where a DC
+  sweep of z found every device saturated and 0.22 to 0.37 uS. Cause, found by the g1 designer:
+  xc4's and xc5's 1 MHz sines kept running through the gz transient, and their outputs returned
+  into vcm, which swung by 60 mV and reached z1 through p1 and n1. Fix: the outputs of xc1, xc4
+  and xc5 return to the bench's vcm copy, as xc3's did. gz then reads 0.27, 0.28 and 0.42 uS at tt,
+  ss_cold and ff_cold, and 3.92 uS at ss_hot, where the common gate's triode is real (run m_cdta).
 
 ## top
 
