@@ -1,43 +1,6 @@
 * --------------------------------------------------------------------------------------------
 * ampl.sp: amplitude loop of lahqo
 * --------------------------------------------------------------------------------------------
-* ampl: amplitude loop of lahqo. Sets CDTA1's tail current itail1 = I_T*(1 + delta).
-*
-* Rectifier (second cut): ipk_p and ipk_n (CDTA3's xb, +1x, and xc, -1x) each enter a regulated
-* class-A input (ampl_hw): a PMOS bias Ib = 14.8 uA flows into the pin, NMOS m1 takes Ib + i, and
-* a Miller-compensated NMOS amplifier holds the pin at vcm. Quarter copies of Ib and m1 meet at
-* node n (net s = -i/4 into n). n is a class-AB node that never leaves conduction: an NMOS diode mn
-* sinks the s > 0 half and an NMOS common-gate mk (gate vgk) supplies the s < 0 half; vgk is set by
-* a replica so that mn and mk both carry Iq ~ 0.16 uA at s = 0 (weak inversion: ik*id^n is about
-* fixed). n moves only ~0.2 V (logarithmically) and returns to the same voltage every cycle,
-* so no charge is lost at the crossings (the first cut's diode node swung 0.9 V and lost it).
-* Full wave from each half: mk's drain current (into its own PMOS diode qk) plus a copy of mn
-* (mnc, into the PMOS diode qd shared by both halves): ik + id = |s| + a standing term, about +2 %
-* at the regulated 2.5 uA peak. The DC error of the Ib cancellation (o) moves ik and id by -o/2 and
-* +o/2: it cancels in the sum. m1 and its copy are cascoded (vbnc) so both see the same Vds (else
-* the copy's gain was 5 % low). Both halves: |i|/2 into qk_p, qk_n and qd; 1/16 copies of each
-* source |i|/32 into vint (0.199 uA mean at 10 uA peak).
-* Reference: iref_amp (10 uA sunk by the bias cell) in a PMOS diode of 11 equal fingers; one
-* finger (0.909 uA) into an NMOS diode of 31 equal fingers; a 7-finger copy (0.2053 uA = 10 uA *
-* (7/11) / 31, 7/11 standing for 2/pi, 31 for 32 to centre io1 over the corners) sinks from vint through the series NMOS mr, whose gate
-* ramps after rdy (soft start): the chain carries min(target, ramp), so the final value is the
-* mirror ratio alone. mr sits above the target mirror (drain side), so the mirror's sources are
-* at vss. mr's gate is preset (before rdy) to the gate of a wide replica fed 2.7 uA, enough to
-* charge the ramp cap within the 1.5 us to rdy; the ramp starts at 11 to 15 % of the target and
-* reaches 90 % about 3.5 us later.
-* Integrator: vint with cp (ripple pole), and rz (NMOS in triode) in series with ci (the zero).
-* Before rdy vint and the ci node are held at vcm (delta = 0, the preset).
-* Output: ita is a PMOS diode (the DAC sinks I_T). Copies of 0.28 I_T into the NMOS diode dn and
-* of 0.15 I_T into the steering tail; the NMOS pair qa (vint) / qb (vcm, 4 times qa) steers
-* y = 0..1 of the tail out of dn, so dn = (0.28 - 0.15 y) I_T and itail1 = 4 dn: delta from
-* about +12 % to -40 %, multiplicative at every code; delta near 0 at vint = vcm (y = 0.2).
-* The floor is deep because the mismatch of gm1 against gm2 (OTA gm and output copies, CDU
-* gains) moves the delta a sample needs by about 11 % (one sigma) around -10 %; with a -25 %
-* floor samples ran into the large state. The top stays near +12 %: a +33 % top let the start
-* wind up and overshoot by 69 % at ss_cold (block bench). The
-* dn diode is cascoded so that its V_DS is near the tail's. The pair runs in weak inversion.
-* Loop at tt: zero ~90 kHz, ripple pole ~1.5 MHz (from rz, ci and cp; the crossing was not measured).
-*
 .subckt ampl ipk_p ipk_n ita itail1 iref_amp en rdy vcm vbn vbnc vbp vbpc vdd vss
 * --- logic: enb = not en, rdyb = not (rdy and en)
 xie1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
@@ -46,7 +9,10 @@ xir1 rdyb rdy nr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xir2 nr1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand(rdy, en)
 xir3 rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(rdy, en)
 xir4 rdyb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand(rdy, en)
+
 * --- rectifier halves: each sinks |s| + standing from q
+* The halves meet at a class-AB node n that never leaves conduction, so it loses no charge at the
+* crossings. The first cut's diode node swung 0.9 V every cycle and read 49 % low.
 xhp ipk_p qd vint vgk en enb vcm vbn vbnc vbp vbpc vdd vss ampl_hw
 xhn ipk_n qd vint vgk en enb vcm vbn vbnc vbp vbpc vdd vss ampl_hw
 * qd: PMOS diode of 16 equal fingers for the mn copies of both halves (0..2.5 uA), 1/16 into vint
@@ -61,7 +27,11 @@ xpg vgk vbp sg vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 xrk vgk vgk nr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16  $ replica of mk, 16 fingers
 xrd nr nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ replica of mn, 16 fingers
 xgoff vgk enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vgk low when disabled
+
 * --- reference: 10 uA * (7/11) / 31 = 0.2053 uA, from equal fingers only
+* 7/11 stands for 2/pi, and 31 fingers for 32 centre io1 over the corners. The ramp device xmr
+* sits in series above the target copy, so the chain carries min(target, ramp) and the settled
+* value is the mirror ratio alone. Its gate is preset before rdy to 11 to 15 % of the target.
 xpr iref_amp iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=11 mult=11  $ 10 uA diode, 11 fingers; W = 8 L = 4: four times the area of W = 4 L = 2 at the same W/L (iref_amp stays near 0.67 V), copy sigma 2.7 to 1.4 %
 xpr0 g1 iref_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger: 0.909 uA
 xmt g1s g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=31 mult=31  $ target diode 31 fingers (29 nA each); 32 left io1 at 18.98 to 19.91 uA over the corners at their 5 MHz codes, 31 at 19.61 to 20.58 (phase bench, runs a_* and t_*)
@@ -82,13 +52,20 @@ xmrs rn rdyb d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xpc1 pc1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp charge current, ~50 nA from vbp
 xpc2 rn rdyb pc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on after rdy
 xcr rn vss sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF: ramp ~11 mV/us (2.9 pF gave 10 % overshoot in the whole oscillator at tt)
+
 * --- integrator (PI): vint = cp || (rz + ci)
+* vint and the ci node are held at vcm (delta = 0) until rdy.
 xcp vint vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: ripple pole ~1.5 MHz; 0.4 pF gave 34 % step overshoot at tt (bench refstep), ripple 2.0 % at ss_cold
 xrz vint vdd vi2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, about 520 kOhm at tt (L = 8.9 measured 775 kOhm tt, 1.25 MOhm ss_cold, 627 kOhm ff_cold, op deck; scaled by length). L = 8.9 overshot a reference step by 52 % at ss_cold, L = 4 raised the start overshoot at ff_cold to 8.7 %
 xci vi2 vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.5 pF: zero ~90 kHz; 10 pF with L = 8.9 put it near 20 kHz and the envelope drifted for some 8 us (doc/failures.md)
 xs1 vint rdyb vcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ preset: vint = vcm before rdy
 xs2 vi2 rdyb vcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ preset of ci
+
 * --- output: ita diode and copies
+* The pair qa (vint) and qb (vcm) steers y of a 0.15 I_T tail out of dn, so itail1 = 4 (0.28 -
+* 0.15 y) I_T and delta runs from about +12 % to -40 % at every code. The floor is deep because
+* the gm1 against gm2 mismatch moves the delta a sample needs by about 11 % (one sigma), and the
+* top stays low because a +33 % top wound the start up to 69 % overshoot at ss_cold.
 xpita ita ita vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=25 mult=25  $ I_T diode, 25 equal fingers (W = 40 against 11.52 copied 3 to 5 % off, by corner)
 xpd pd ita vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7  $ 0.28 I_T into dn
 xsd dn enb pd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch on the drain side: in the source it cost about 3 %
