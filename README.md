@@ -235,11 +235,12 @@ The block figures (run R3) add up to 1063 uA; the whole oscillator draws 108 uA 
 the OTA tails, 33.6 to 34.7 uA in the oscillator against the cdta bench's 31 uA; the rest is not
 yet accounted for. Other budgets missed:
 
-- Headroom (design review R1): the OTA tail's margin above the DAC sink's knee is 60.1 mV at
-  ss_cold (met) and -49.4 mV at ss_hot's code-255 tail, against 50 mV (run C5, extracted cells);
-  the CDU's z output conductance is 0.85 to 4.03 uS against 0.5 uS (rows cdta_tail_margin_255,
-  cdta_gz).
-  VZ does not track temperature (1.13 V at ss_cold, 1.21 V at ss_hot).
+- Headroom (design review R1): the OTA tail's margin above the DAC sink's knee is 118 mV at
+  ss_cold's 5 MHz tail and 63.7 mV at ss_hot's code-255 tail, against 50 mV (run m_cdta,
+  extracted cells, after the OTA's splitters went to W = 5). The CDU's z output conductance is
+  0.27 to 0.42 uS at tt, ss_cold and ff_cold and 3.92 uS at ss_hot, against 0.5 uS (row cdta_gz).
+  VZ does not track temperature (1.13 V at ss_cold, 1.21 V at ss_hot), and at ss_hot the 0.50 V
+  above it cannot hold the CDU's PMOS source, its common gate and the swing.
 - Amplitude loop range: the top of the delta range is +11.9 % at least (plan: +10 %, run C5),
   and its floor near -40 %, deeper than the plan's -20 %, for the mismatch samples.
 - Start: overshoot 0.41 % at most (plan 5 %, run C5); enable to rdy is within the plan's 1.5 us
