@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------------------------
 # caps.tcl: C1 and C2 as one common-centroid MIM array
 # ---------------------------------------------------------------------------------------------
-# Units of cap_mim_m3_1 15 x 15 um in 4 rows of 5, C1 (a) and C2 (b) paired by rotation about
+# Units of cap_mim_m3_1 14.6 x 14.6 um in 4 rows of 5, C1 (a) and C2 (b) paired by rotation about
 # the array centre. Bottom plates (metal3) form one vss sheet. Each top plate (metal4) drops to
 # a metal4 track in the gap below its row (C1) or above it (C2); metal5 bars at the array ends
 # join the tracks. The two tracks in a gap sit 3 um apart: at 0.6 um they coupled c1 to c2 by 39 fF.
@@ -14,10 +14,10 @@ set pattern {
 }
 
 # ---- geometry, um ----
-set unit_w   16.86
-set unit_h   15.40
+set unit_w   16.46
+set unit_h   15.00
 set plate_lo 0.395
-set plate_hi 15.005
+set plate_hi 14.605
 set gap      8.2
 set pitch_y  [expr {$unit_h + $gap}]
 set track_h  2.0
@@ -42,7 +42,7 @@ for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $cols} {incr c} {
         set x0 [expr {$c * $unit_w}]
         box ${x0}um ${y0}um ${x0}um ${y0}um
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 u${r}_${c} w 15 l 15
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 u${r}_${c} w 14.6 l 14.6
     }
 }
 
