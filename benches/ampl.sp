@@ -122,13 +122,15 @@ meas tran irect avg irt from=2u to=4.8u
 let rect_err_9m_pct = 100*(abs(irect)/(10e-6*2/pi/32) - 1)
 print rect_err_9m_pct
 
-* ---- runs 5 and 6: +7 uA and -7 uA of DC on both inputs at 10 uA, 5 MHz ----
-* The reading's change against run 2 over the same window is the detector's DC error.
+* ---- runs 5 and 6: +-7 uA of DC at 10 uA, 5 MHz ----
+* The DC has the signal's sign on each input (+7 uA into ipk_p and -7 uA into ipk_n, then the
+* reverse), as a DC on node 2 puts it on CDTA3's xb and xc. The reading's change against run 2
+* over the same window is the detector's DC error.
 reset
 alter vmode dc=1
 alter vfr dc=5e6
 alter idcp dc=7u
-alter idcn dc=7u
+alter idcn dc=-7u
 save @m.xa.xqo.msky130_fd_pr__pfet_01v8[id] @m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id] @m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
 tran 2n 5.2u 0 2n uic
 let irt = @m.xa.xqo.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
@@ -139,7 +141,7 @@ reset
 alter vmode dc=1
 alter vfr dc=5e6
 alter idcp dc=-7u
-alter idcn dc=-7u
+alter idcn dc=7u
 save @m.xa.xqo.msky130_fd_pr__pfet_01v8[id] @m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id] @m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]
 tran 2n 5.2u 0 2n uic
 let irt = @m.xa.xqo.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhp.xko.msky130_fd_pr__pfet_01v8[id]+@m.xa.xhn.xko.msky130_fd_pr__pfet_01v8[id]

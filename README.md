@@ -57,7 +57,7 @@ The blocks meet on these ports. Currents named i* sink into the block that names
 | cdu | p n z | current differencing unit, current into p leaves z, current into n enters it |
 | ota | in ref tail xa xb xc xe xf | doublet transconductor, xa and xb +1x, xc -1x, xe +2x, xf -2x of Gm (v(in) - v(ref)) |
 | cdta | p n z xa..xf tail vz | cdu and ota, one cell for all three CDTAs |
-| caps | c1 c2 | loop capacitors, ten 15 x 15 um MIM units each |
+| caps | c1 c2 | loop capacitors, ten 14.6 x 14.6 um MIM units each |
 | core | node1 node2 tail1..tail3 io1..io4 zin pk_p pk_n sv1 sv3 | the three CDTAs and the capacitors |
 | servo | sp sn out rel relb acq vz vbn | slow DC servo of a loop node, pulling current out of out while sp sits above sn |
 

@@ -477,6 +477,13 @@ block. Figures name the bench that showed them.
   and xc5 return to the bench's vcm copy, as xc3's did. gz then reads 0.27, 0.28 and 0.42 uS at tt,
   ss_cold and ff_cold, and 3.92 uS at ss_hot, where the common gate's triode is real (run m_cdta).
 
+- **idd read 1.20006 mA at tt** (trim bench, run C8; limit 1.2 mA). The 12 x 12 um lead capacitor
+  lowers the frequency at a given code by about 3 %, so the tt trim chose code 70, and every
+  code step adds about 5.6 uA (the OTAs carry some 5.5 I_T each). Fix: the loop capacitor units
+  at 14.6 x 14.6 um (4.70 pF extracted), which raises f at code 70 from 4.98 to 5.22 MHz at tt
+  (phase bench, run gx_phc) and moves the trim to a lower code. The drawn array passes drc, lvs
+  and its ratio row (0.04 %, run gx_caps).
+
 ## top
 
 - **vz latched at 1.67 V during start-up** (whole oscillator at tt): with the tails on while the
