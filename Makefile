@@ -9,7 +9,7 @@ BUILD   := build
 JOBS    ?= 2
 SAMPLES ?= 8
 
-.PHONY: all sim trim trim-mismatch crossings bench test pytest rtl-test signoff plots layout clean
+.PHONY: all sim trim trim-mismatch crossings bench test pytest rtl-test signoff plots layout layout-png clean
 
 all: test
 
@@ -87,6 +87,11 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 plots:
 	$(PYTHON) tools/plots.py $(BUILD)/trim/spec/trim/tt
+
+# Pictures of the drawn cells in doc/, with KLayout's Python module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-png: layout
+	$(LAYOUT_PYTHON) tools/layout_png.py ota cdu caps
 
 clean:
 	rm -rf $(BUILD) spec

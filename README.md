@@ -153,8 +153,9 @@ The failures are those of the phase bench's mismatch samples: the oscillation di
 settled when the search counts.
 
 Plots: `doc/plots/start_tt.png` and `doc/plots/spectrum_tt.png` (the start-up from enable and the
-io1 spectrum of that `make sim` run), `doc/layout_ota.png` and `doc/layout_cdu.png` (KLayout
-renderings of the drawn cells).
+io1 spectrum of that `make sim` run), `doc/layout_ota.png`, `doc/layout_cdu.png` and
+`doc/layout_caps.png` (KLayout renderings of the drawn cells, made by `make layout-png` with
+tools/layout_png.py from the GDS of this commit's scripts).
 
 ## Mismatch runs
 
@@ -184,6 +185,7 @@ Python 3 with venv, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project
     make trim-mismatch    # the trim over eight mismatch samples at tt (outside CI)
     make layout           # the drawn cells' GDS into build/layout (never committed)
     make crossings        # each block's shortest bench at the corner crossings (outside CI)
+    make layout-png       # doc/layout_*.png from the drawn cells
 
 `make test` runs the pytest tests of `tools/wave.py`, the trim search's own Icarus bench and
 `signoff run` on every configuration in `signoff/` (the oscillator's, every bench at all four
