@@ -75,57 +75,57 @@ Every analog cell also takes the bias bus below and vdd, vss.
 
 ## Results
 
-The second release's figures come from the clean-clone run named **C5** here: `.ci/run` on a clone
-of commit 95c9ed0 with an empty HOME, 2026-12-25. It failed on one item only, the DAC fault's
-patch, which no longer applied to the DAC's new lines; the patch was remade and its fault is caught
-(dac_copy 13.9 to 23.5 % over the corners, `signoff sim ... dac` on a patched copy). Run **C6**,
-the same on commit d0a8f5e (the remade patch, the pending list and documents), gave the same
-figures in every row, caught both planted faults and ended SIGNOFF OPEN in 41.1 minutes (make test
-2454 s); C5 had taken 51.8 minutes, each bench about 25 % slower for the same figures, for a reason
-not found. This commit differs from C6 in documents and the pending list only. Every oscillator
-bench simulates the extracted OTA, CDU and capacitor array (capacitance only) and the schematics of
-the bias cell, DAC, amplitude loop, comparator and servos, with wire-load estimates between the
-blocks. A value outside its limit is marked **miss**; every row that misses or gives no value is on
-the pending list.
+The second release's figures come from the clean-clone run named **C9** here: `.ci/run` on a
+clone of commit a935cd3 with an empty HOME, 2026-12-25, 37.5 minutes. It ended SIGNOFF FAIL on two
+project rows that were not yet on the pending list: reenable_t90 (8.02 us at ss_hot and -0.84 us
+at ss_cold, limit +-0.5 us) and recover_time (no settled record at ss_cold). Both were met in run
+C8 (commit 0910de0), which had 15 um capacitor units and failed the locked idd row alone (1.20006
+mA at tt, limit 1.2 mA). Two further trials met neither row at every corner (doc/failures.md), so
+the 14.6 um units stay and both rows are on the pending list. The commits after a935cd3 change
+documents, the pending list and the layout pictures only. Every oscillator bench simulates the
+extracted OTA, CDU and capacitor array (capacitance only) and the schematics of the bias cell,
+DAC, amplitude loop, comparator and servos, with wire-load estimates between the blocks. A value
+outside its limit is marked **miss**; every row that misses or gives no value is on the pending
+list.
 
-The trim bench gives these figures at each corner, from a search closed round the transistors.
+The trim bench gives these figures at each corner in run C9, from a search closed round the
+transistors.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| f_trim, MHz (4.925 to 5.075) | 5.005 (code 66) | 5.001 (code 68) | 5.006 (code 106) | 5.011 (code 36) |
-| thd, dBc (at most -34) | -45.9 | -47.7 | -43.2 | -45.1 |
-| phase, deg (+-3) | 2.27 | 2.09 | 2.31 | 2.20 |
-| start_time, us (at most 20) | 6.40 | 5.53 | 9.19 | 1.69 |
-| start_overshoot, % (at most 10) | -0.07 | 0.41 | -0.02 | 0.23 |
-| amplitude, uA (19 to 21) | 20.23 | 20.11 | 20.64 | 19.67 |
-| io2/io1, dB (+-1) | -0.14 | -0.14 | -0.12 | -0.17 |
-| idd, mA (at most 1.2, tt only) | 1.171 | 1.140 | 1.380 | 1.007 |
-| t_rdy, us (at most 1.5) | 0.66 | 0.70 | 0.89 | 0.63 |
+| f_trim, MHz (4.925 to 5.075) | 4.997 (code 63) | 5.010 (code 62) | 4.989 (code 99) | 5.014 (code 35) |
+| thd, dBc (at most -34) | -46.7 | -43.2 | -51.1 | -42.5 |
+| phase, deg (+-3) | 1.31 | 1.26 | 1.32 | 1.33 |
+| start_time, us (at most 20) | 6.60 | 5.52 | 1.08 | 5.48 |
+| start_overshoot, % (at most 10) | 0.02 | 0.16 | 0.28 | 2.97 |
+| amplitude, uA (19 to 21) | 20.21 | 20.07 | 20.62 | 19.66 |
+| io2/io1, dB (+-1) | -0.27 | -0.27 | -0.25 | -0.30 |
+| idd, mA (at most 1.2, tt only) | 1.164 | 1.118 | 1.356 | 1.009 |
+| t_rdy, us (at most 1.5) | 0.66 | 0.70 | 0.90 | 0.63 |
 
-Other figures of run C5:
+Other figures of run C9:
 
-- Tuning range (bench range): code 0 gives 2.57, 2.53, 2.06 and 3.22 MHz at tt, ss_cold, ss_hot
-  and ff_cold; code 255 gives 9.71, 9.31, 7.67 and 12.55 MHz. Both rows are met.
-- Mismatch (40 samples at tt, code 70): rdy rises in every sample (0.94 to 0.98 us); 32 of 40
-  phase runs give a figure, 1.86 to 2.54 deg, with io1 from 16.99 to 22.61 uA (17 inside 19 to
-  21 uA). Seven are not settled before 36 us and one does not oscillate.
-- Offsets (bench offset, 40 samples): node 1 -10.51 to 10.61 uA (met), node 2 -7.12 to 4.96 uA
-  (**miss** of +-7 uA in one sample).
-- Loop stability (bench stability): the rectifier inputs have 37.7, 40.1, 42.9 and 31.4 deg at
-  tt, ss_cold, ss_hot and ff_cold (**miss**, at least 45); every other loop has 48 deg or more.
-- Start from a supply ramp (bench ramp): 0.19, 4.59, 7.74 and 0.0 us after the ramp (met).
-  Second start (bench reenable): -0.50 to -0.17 us and -0.04 to 0.02 points against the first
-  (met; -0.498 us at ss_cold against the +-0.5 us limit). Recovery from the large state (bench
-  recover): 8.3 to 14.4 us (met). Amplitude loop step (bench refstep): 18.0 % at tt, 19.0 % at
-  ff_cold, **34.7 % at ss_cold**, no settled record at ss_hot.
-- CDTA block bench on the extracted cells: unshared phase 1.93 to 2.49 deg (**miss**, 1.6), HD3
-  -50.2 dBc or better, input impedance 820 Ohm or less, gz 0.85 to 4.03 uS (**miss**, 0.5), tail
-  margins 60.1 mV at ss_cold (met) and -49.4 mV at ss_hot's code-255 tail (**miss**, 50 mV).
+- Tuning range (bench range): code 0 gives 3.24 MHz or less and code 255 8.18 MHz or more (met).
+- Mismatch (40 samples at tt, code 70): rdy rises in every sample (0.94 to 0.98 us); 28 of 40
+  phase runs give a figure, 0.90 to 1.71 deg, with io1 from 17.03 to 21.91 uA (14 inside 19 to
+  21 uA). Eleven are not settled before 36 us and sample 30 does not oscillate.
+- Offsets (bench offset, 40 samples): node 1 -8.07 to 11.48 uA, node 2 -3.75 to 4.35 uA (met).
+- Loop stability (bench stability): the rectifier inputs have 30.4 deg at ff_cold and up to 42.1
+  deg elsewhere (**miss**, at least 45); every other loop has 48 deg or more.
+- Second start (bench reenable): -0.05, -0.84, 8.02 and -0.02 us against the first at tt, ss_cold,
+  ss_hot and ff_cold (**miss** at ss_cold and ss_hot, limit +-0.5 us), overshoot within +-0.2
+  points (met). Recovery from the large state (bench recover): 8.2 to 12.5 us, **no settled record
+  at ss_cold**.
+- Start from a supply ramp (bench ramp): 7.81 us at most (met). Amplitude loop step (bench
+  refstep): 16.3 % at tt, 23.4 % at ss_cold, 21.4 % at ff_cold (met), no settled record at ss_hot.
+- CDTA block bench on the extracted cells: unshared phase 1.20 to 1.27 deg, HD3 -51.2 dBc or
+  better, input impedance 820 Ohm or less, tail margins 118 mV at ss_cold and 63.7 mV at ss_hot's
+  code-255 tail (met); gz 0.27 to 0.42 uS and **3.92 uS at ss_hot** (limit 0.5 uS).
 - Amplitude loop block bench: rectifier error 0.77 to 2.12 %, delta from -87 % (the clamp) to
-  +11.9 % at least (met).
+  +11.9 % at least (met); the detector's error for +-7 uA of DC is **32.8 to 40.3 %** (limit 1 %).
 - Drawn cells (signoff/caps.toml, cdu.toml, ota.toml): drc, lvs and pex pass and each cell's row
-  is met at every corner (run C5). The logic fault is caught by row logic_bench (run C5).
-- Logic (bench logic): 0 failures and 0 unknown outputs after reset.
+  is met. Both planted faults of the oscillator's configuration and the capacitor array's layout
+  fault are caught. Logic (bench logic): 0 failures and 0 unknown outputs after reset.
 
 The phase bench at tt and code 70 gives f = 5.160 MHz, phase error 1.79 deg and 19.42 uA with
 the OTA and capacitor array extracted and the CDU on its schematic, and 5.115 MHz, 2.31 deg and
@@ -231,9 +231,9 @@ real bias cell):
 | one CDTA (OTA 165 + CDU 90) | 255 uA | 258.2 uA | **over by 3 uA** |
 | ampl | 65 uA | 75.1 uA | **over by 10 uA** |
 | zcd | 30 uA | 26.5 uA | met |
-| whole oscillator at the 5 MHz code | 1050 uA | 1171 uA (trim bench, tt, run C5) | **over by 121 uA**, under the 1200 uA limit |
+| whole oscillator at the 5 MHz code | 1050 uA | 1164 uA (trim bench, tt, run C9) | **over by 114 uA**, under the 1200 uA limit |
 
-The block figures (run R3) add up to 1063 uA; the whole oscillator draws 108 uA more at tt. Part of it is
+The block figures (run R3) add up to 1063 uA; the whole oscillator draws 101 uA more at tt (run C9). Part of it is
 the OTA tails, 33.6 to 34.7 uA in the oscillator against the cdta bench's 31 uA; the rest is not
 yet accounted for. Other budgets missed:
 
@@ -243,19 +243,16 @@ yet accounted for. Other budgets missed:
   0.27 to 0.42 uS at tt, ss_cold and ff_cold and 3.92 uS at ss_hot, against 0.5 uS (row cdta_gz).
   VZ does not track temperature (1.13 V at ss_cold, 1.21 V at ss_hot), and at ss_hot the 0.50 V
   above it cannot hold the CDU's PMOS source, its common gate and the swing.
-- Amplitude loop range: the top of the delta range is +11.9 % at least (plan: +10 %, run C5),
+- Amplitude loop range: the top of the delta range is +11.9 % at least (plan: +10 %, run C9),
   and its floor near -40 %, deeper than the plan's -20 %, for the mismatch samples.
-- Start: overshoot 0.41 % at most (plan 5 %, run C5); enable to rdy is within the plan's 1.5 us
-  at every corner (0.89 us at ss_hot).
+- Start: overshoot 2.97 % at most (plan 5 %, run C9); enable to rdy is within the plan's 1.5 us
+  at every corner (0.90 us at ss_hot).
 - Area: vz carries 41 pF of nfet gate capacitance (sixteen W=30 L=10 devices, 4800 um2 of gate)
   to keep its 2f ripple out of the OTAs (doc/failures.md); the plan had no decoupling there.
-- Simulation: CI took 41.1 minutes in run C6 (the 45-minute bound is met; the specification aims
-  at 30; 30.3 minutes in run C4 of commit b7b6437). A phase run at tt takes 64 s against 58 s on
-  that commit, and the trim bench, the longest, 19 to 25 minutes a corner in C6 with the machine
-  full (its search deck most of it). The KLU solver took 19 to 31 % off an oscillator run and the equal fingers written
-  with m a further 23 % at tt; run C3 of commit 92491c9, with KLU but before the fingers were
-  merged, took 42.1 minutes. The trim
-  bench took 19.9 minutes alone at ss_hot with other runs on the machine, inside the plan's 20.
+- Simulation: CI took 37.5 minutes in run C9 and 35.5 minutes in run C8 (the 45-minute bound is
+  met; the specification aims at 30). The trim bench, the longest, ran four corners side by side
+  within those runs (its search deck most of it). The KLU solver took 19 to 31 % off an oscillator
+  run and the equal fingers written with m a further 23 % at tt.
 
 ## Documents
 

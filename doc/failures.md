@@ -479,10 +479,20 @@ block. Figures name the bench that showed them.
 
 - **idd read 1.20006 mA at tt** (trim bench, run C8; limit 1.2 mA). The 12 x 12 um lead capacitor
   lowers the frequency at a given code by about 3 %, so the tt trim chose code 70, and every
-  code step adds about 5.6 uA (the OTAs carry some 5.5 I_T each). Fix: the loop capacitor units
-  at 14.6 x 14.6 um (4.70 pF extracted), which raises f at code 70 from 4.98 to 5.22 MHz at tt
-  (phase bench, run gx_phc) and moves the trim to a lower code. The drawn array passes drc, lvs
-  and its ratio row (0.04 %, run gx_caps).
+  code step adds about 5.6 uA (the OTAs carry some 5.5 I_T each). Fix: capacitor units of 14.6 x
+  14.6 um instead of 15 x 15 um (4.70 pF), which raised f at code 70 from 4.98 to 5.22 MHz and
+  gave idd 1.164 mA at code 63 (run C9).
+- **The second start and the recovery from the large state are sensitive to small changes**
+  (runs C8, C9, gy_* and gz_*), still open. With 15 um capacitor units both were met (run C8). With
+  14.6 um units the second start came 8.02 us late at ss_hot and 0.84 us early at ss_cold
+  (reenable_t90, limit +-0.5 us), and recover at ss_cold did not settle (run C9). At 14.8 um the
+  second start was met at every corner (run gy_re), but recover at ss_cold burst into the large
+  state until 27 us and still crept at 18.7 uA at 41 us (run gy_rec). With 15 um units and the
+  comparator's amplifier tail halved to save 3 uA of idd, recover at ss_cold again did not
+  settle and the second start came 1.61 us early at ff_cold (runs gz_rec, gz_re). The t90 of a
+  start is bimodal: when the release transient alone crosses 90 % it reads about 1 us, otherwise
+  it follows the loop's growth over 5 to 9 us, so dt90 jumps between runs that differ little.
+  Not fixed: the 14.6 um units stay, which meet idd, and both rows are pending.
 
 ## top
 
