@@ -9,10 +9,11 @@
 vdd vdd 0 pwl(0 0 10u {vdd})
 vref vrefs 0 {vdd}
 iref vrefs iref pwl(0 0 10u 10u)
-xdut vdd 0 iref en d0 d1 d2 d3 d4 d5 d6 d7 io1 io2 io3 io4 osc vcm lahqo
+xdut vdd 0 iref en d0 d1 d2 d3 d4 d5 d6 d7 io1 io2 io3 io4 osc vcm osc_en lahqo
 
-* enable and code 70 (d1, d2, d6 high)
+* enable, the comparator off and code 70 (d1, d2, d6 high)
 ren en vdd 1k
+rosce osc_en 0 1k
 rd0 d0 0 1k
 rd1 d1 vdd 1k
 rd2 d2 vdd 1k

@@ -289,7 +289,7 @@ def deck(state, loops, netlist):
         "vref vrefs 0 {vdd}",
         "iref vrefs iref 10u",
         "ven en 0 {vdd}",
-        "xdut vdd 0 iref en d0 d1 d2 d3 d4 d5 d6 d7 io1 io2 io3 io4 osc vcm lahqo",
+        "xdut vdd 0 iref en d0 d1 d2 d3 d4 d5 d6 d7 io1 io2 io3 io4 osc vcm osc_en lahqo",
         "vhalf half 0 {vdd/2}",
     ]
     for k in range(1, 5):

@@ -191,6 +191,8 @@ def search(folder):
         f"aout [{bits} busy_d done_d fail_d] [{drives} busy done fail] bout",
         f".model bout dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n",
         *[f"rd{n} d{n}s d{n} {R_LOGIC:g}" for n in range(8)],
+        "* the comparator runs while the search is busy",
+        f"rosce busy osc_en {R_LOGIC:g}",
         "",
         ".save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(done) v(fail) v(busy) i(vio1)",
         f".tran 1n {SEARCH_END:g} 0 {TMAX_SEARCH}",

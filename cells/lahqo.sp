@@ -14,11 +14,11 @@
 .include servo.sp
 
 * ---- blocks ----
-.subckt lahqo vdd vss iref en d0 d1 d2 d3 d4 d5 d6 d7 io1 io2 io3 io4 osc vcm
+.subckt lahqo vdd vss iref en d0 d1 d2 d3 d4 d5 d6 d7 io1 io2 io3 io4 osc vcm osc_en
 xbias iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac vdd vss bias
 xdac d0 d1 d2 d3 d4 d5 d6 d7 it2 it3 ita idac vbn vbnc vbp vbpc vdd vss dac
 xampl pk_p pk_n ita it1 iamp en rel vcm vbn vbnc vbp vbpc vdd vss ampl
-xzcd zin osc en vcm vbn vbnc vbp vbpc vdd vss zcd
+xzcd zin osc en osc_en vcm vbn vbnc vbp vbpc vdd vss zcd
 xcore node1 node2 tail1 tail2 tail3 io1 io2 io3 io4 zin pk_p pk_n sv1 sv3 vz vcm vbn vbnc vbp vbpc vdd vss core
 
 * ---- start sequence ----
@@ -128,5 +128,6 @@ cw_io2   io2   vss 20f  $ 200 um
 cw_io3   io3   vss 20f  $ 200 um
 cw_io4   io4   vss 20f  $ 200 um
 cw_osc   osc   vss 20f  $ 200 um
+cw_osce  osc_en vss 20f $ 200 um
 cw_en    en    vss 20f  $ 200 um
 .ends lahqo

@@ -18,3 +18,7 @@ rd4 d4s d4 1.5k
 rd5 d5s d5 1.5k
 rd6 d6s d6 1.5k
 rd7 d7s d7 1.5k
+
+* Comparator off: the code is held and no search runs
+vosce osc_ens 0 0
+rosce osc_ens osc_en 1.5k

@@ -2,9 +2,9 @@
 * harness.sp  supplies, reference, enable and output loads around xdut
 * ----------------------------------------------------------------------------
 * The including deck sets ten, toff and ton2 (enable, disable, second enable; later than the run
-* where unused) and drives d0..d7 (lib/code.sp or the trim search). vio1..vio4 read the outputs
-* (positive leaving the IP). i(vdd) is the analog supply alone, because the reference comes from
-* vref and the logic is not on vdd.
+* where unused) and drives d0..d7 and osc_en (lib/code.sp or the trim search). vio1..vio4 read the
+* outputs (positive leaving the IP). i(vdd) is the analog supply alone, because the reference comes
+* from vref and the logic is not on vdd.
 
 vdd   vdd   0 {vdd}
 
@@ -19,7 +19,7 @@ rref  vrefs iref {ref_rout}
 ven   ens   0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ton2} 0 {ton2+1n} {vdd})
 ren   ens   en 1.5k
 
-xdut vdd 0 iref en d0 d1 d2 d3 d4 d5 d6 d7 io1 io2 io3 io4 osc vcm lahqo
+xdut vdd 0 iref en d0 d1 d2 d3 d4 d5 d6 d7 io1 io2 io3 io4 osc vcm osc_en lahqo
 
 * Driver input model, 500 Ohm to vdd/2 in parallel with 1 pF on each output
 vhalf half  0 {vdd/2}
