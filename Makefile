@@ -9,7 +9,7 @@ BUILD   := build
 JOBS    ?= 2
 SAMPLES ?= 8
 
-.PHONY: all sim trim trim-mismatch crossings bench test pytest rtl-test signoff plots layout layout-png clean
+.PHONY: all sim trim trim-mismatch crossings bench test pytest lint rtl-test signoff plots layout layout-png clean
 
 all: test
 
@@ -64,7 +64,13 @@ test: pytest rtl-test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-rtl-test:
+# The logic after proc must hold no latch and pass Yosys's checks
+RTL := rtl/trim_search.sv rtl/lahqo_ctrl.sv
+lint:
+	yosys -q -p 'read_slang $(RTL) --top lahqo_ctrl; hierarchy -check -top lahqo_ctrl; proc; check -assert' \
+	    -p 'select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$sr'
+
+rtl-test: lint
 	mkdir -p $(BUILD)/rtl
 	SIGNOFF_DIR=$(BUILD)/rtl $(PYTHON) benches/logic.py | tee $(BUILD)/rtl/logic.log
 	grep -q '^failures = 0$$' $(BUILD)/rtl/logic.log
