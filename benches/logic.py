@@ -11,12 +11,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl/trim_search.sv"]
+RTL = [ROOT / "rtl/trim_search.sv", ROOT / "rtl/lahqo_ctrl.sv"]
 
-# bench name, testbench file, figures it prints
+# bench name (its top module), testbench file, figures it prints
 BENCHES = [
-    ("trim_search_tb",       ROOT / "tb/trim_search_tb.sv",       ("failures",)),
-    ("trim_search_reset_tb", ROOT / "tb/trim_search_reset_tb.sv", ("failures", "reset_unknown")),
+    ("trim_search_tb", ROOT / "tb/trim_search_tb.sv", ("failures",)),
+    ("logic_reset_tb", ROOT / "tb/logic_reset_tb.sv", ("failures", "reset_unknown")),
 ]
 
 
@@ -42,8 +42,8 @@ def run(name, testbench, folder):
         if shutil.which(tool) is None:
             raise LogicError(f"{tool} is not installed")
     image = folder / f"{name}.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, RTL), str(testbench)],
-                           capture_output=True, text=True)
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", name, "-o", str(image),
+                            *map(str, RTL), str(testbench)], capture_output=True, text=True)
     (folder / f"{name}.build.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:
         raise LogicError(f"{name} does not compile: {built.stderr.strip()[:300]}")

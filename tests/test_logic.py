@@ -22,7 +22,7 @@ spec.loader.exec_module(logic)
 
 def test_passing_benches():
     assert logic.summary((CASES / "trim_search_tb.log").read_text(), "failures") == 0
-    reset = (CASES / "trim_search_reset_tb.log").read_text()
+    reset = (CASES / "logic_reset_tb.log").read_text()
     assert logic.summary(reset, "failures") == 0
     assert logic.summary(reset, "reset_unknown") == 0
 
@@ -31,10 +31,16 @@ def test_rising_edges_only_fails_nine_checks():
     assert logic.summary((CASES / "trim_search_tb_rising_only.log").read_text(), "failures") == 9
 
 
-def test_busy_left_out_of_reset():
-    text = (CASES / "trim_search_reset_tb_busy_unset.log").read_text()
+def test_search_busy_left_out_of_reset():
+    text = (CASES / "logic_reset_tb_busy_unset.log").read_text()
     assert logic.summary(text, "reset_unknown") == 1
-    assert logic.summary(text, "failures") == 79
+    assert logic.summary(text, "failures") == 92
+
+
+def test_control_en_left_out_of_reset():
+    text = (CASES / "logic_reset_tb_en_unset.log").read_text()
+    assert logic.summary(text, "reset_unknown") == 1
+    assert logic.summary(text, "failures") == 14
 
 
 def test_names_are_not_confused():
