@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_logic.py  tests of the logic bench's summary parsing
+# test_logic.py  tests of the logic bench and its summaries
 # ----------------------------------------------------------------------------
 
 import importlib.util
@@ -16,6 +16,9 @@ CASES = ROOT / "tests/cases/logic"
 spec = importlib.util.spec_from_file_location("logic", ROOT / "benches/logic.py")
 logic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic)
+
+sys.path.insert(0, str(ROOT / "tests"))
+from test_fcode import write_table  # noqa: E402
 
 
 # ---- Summary lines of recorded bench output ----
@@ -41,6 +44,11 @@ def test_control_en_left_out_of_reset():
     text = (CASES / "logic_reset_tb_en_unset.log").read_text()
     assert logic.summary(text, "reset_unknown") == 1
     assert logic.summary(text, "failures") == 14
+
+
+def test_cocotb_bench():
+    assert logic.summary((CASES / "lahqo_ctrl_cocotb.log").read_text(), "failures") == 0
+    assert logic.summary((CASES / "lahqo_ctrl_cocotb_wrong_side.log").read_text(), "failures") == 10
 
 
 def test_names_are_not_confused():
@@ -75,8 +83,9 @@ def test_two_summaries_fail():
 
 # ---- The bench itself ----
 
-def run_bench(folder, benches=None):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+def run_bench(folder, benches=None, table=None):
+    table = table or write_table(folder / "fcode.csv")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), LAHQO_FCODE=str(table))
     if benches is None:
         command = [sys.executable, str(ROOT / "benches/logic.py")]
     else:
@@ -110,8 +119,41 @@ def test_bench_without_summary_fails(tmp_path):
     assert code != 0 and not out and "no 'failures" in err
 
 
+def test_bench_without_a_table_fails(tmp_path):
+    code, out, err = run_bench(tmp_path, table=tmp_path / "none.csv")
+    assert code != 0 and not out and "cannot read" in err
+
+
+def test_bench_with_a_garbled_table_fails(tmp_path):
+    code, out, err = run_bench(tmp_path, table=CASES / "fcode_garbled.csv")
+    assert code != 0 and not out and "not a number" in err
+
+
+def test_cocotb_bench_that_does_not_load_fails(tmp_path, monkeypatch):
+    table = write_table(tmp_path / "fcode.csv")
+    monkeypatch.setattr(logic, "COCOTB", ("no_such_bench", "lahqo_ctrl"))
+    monkeypatch.setenv("LAHQO_FCODE", str(table))
+    with pytest.raises(logic.LogicError, match="no_such_bench does not run"):
+        logic.run_cocotb(tmp_path, table)
+
+
+def test_cocotb_test_failed_without_a_count_fails(tmp_path, monkeypatch):
+    (tmp_path / "silent_bench.py").write_text(
+        "import cocotb\n\n"
+        "@cocotb.test()\nasync def broken(dut):\n    assert False\n\n"
+        "@cocotb.test()\nasync def summary(dut):\n    print('failures = 0', flush=True)\n")
+    table = write_table(tmp_path / "fcode.csv")
+    monkeypatch.syspath_prepend(str(tmp_path))
+    monkeypatch.setattr(logic, "COCOTB", ("silent_bench", "lahqo_ctrl"))
+    monkeypatch.setenv("LAHQO_FCODE", str(table))
+    # The runner exits on a failed test only under pytest; the bench runs without it.
+    monkeypatch.delenv("PYTEST_CURRENT_TEST")
+    with pytest.raises(logic.LogicError, match="1 of 2 tests failed, yet no failed check"):
+        logic.run_cocotb(tmp_path, table)
+
+
 def test_bench_in_a_relative_folder(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR="out")
+    environment = dict(os.environ, SIGNOFF_DIR="out", LAHQO_FCODE=str(write_table(tmp_path / "fcode.csv")))
     done = subprocess.run([sys.executable, str(ROOT / "benches/logic.py")], capture_output=True, text=True,
                           env=environment, cwd=tmp_path)
     assert done.returncode == 0, done.stderr
