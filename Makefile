@@ -9,7 +9,7 @@ BUILD   := build
 JOBS    ?= 2
 SAMPLES ?= 8
 
-.PHONY: all sim trim trim-mismatch crossings bench test pytest rtl-test signoff plots layout layout-png clean
+.PHONY: all sim trim trim-mismatch crossings bench test pytest rtl-test flow signoff plots layout layout-png clean
 
 all: test
 
@@ -69,6 +69,13 @@ rtl-test:
 	SIGNOFF_DIR=$(BUILD)/rtl $(PYTHON) benches/logic.py | tee $(BUILD)/rtl/logic.log
 	grep -q '^failures = 0$$' $(BUILD)/rtl/logic.log
 	grep -q '^reset_unknown = 0$$' $(BUILD)/rtl/logic.log
+
+# The logic through the stock OpenROAD flow (the flow bench), and a picture of its routing in doc/
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/logic/base/6_final.gds
+
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow $(PYTHON) benches/flow.py
+	$(LAYOUT_PYTHON) tools/layout_png.py --gds $(FLOW_GDS) --png doc/flow_routed.png --routing --width 640 --height 640
 
 # Every configuration in signoff/ but the locked limits it includes, each to its verdict
 signoff: layout
