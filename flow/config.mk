@@ -8,7 +8,7 @@ LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # ---- Design ----
 
-export DESIGN_NAME     = trim_search
+export DESIGN_NAME     = lahqo_ctrl
 export DESIGN_NICKNAME = logic
 export PLATFORM        = sky130hd
 

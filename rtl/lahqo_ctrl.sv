@@ -17,6 +17,7 @@ module lahqo_ctrl #(
     input  logic [7:0] override_code,
     output logic       en,
     output logic [7:0] code,
+    output logic       osc_en,
     output logic       busy,
     output logic       done,
     output logic       fail
@@ -55,6 +56,9 @@ module lahqo_ctrl #(
     // read only once start has been taken (start low again).
     wire search_over = state == SEARCHING && !start && search_done;
 
+    // The comparator runs only while the search counts (osc_en), so no logic edges run beside
+    // the oscillator once the code is held. The search's SETTLE clocks cover its wake-up.
+
     // ---- Sequence ----
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -63,6 +67,7 @@ module lahqo_ctrl #(
             start   <= 1'b0;
             en      <= 1'b0;
             trimmed <= 8'd128;
+            osc_en  <= 1'b0;
             busy    <= 1'b0;
             done    <= 1'b0;
             fail    <= 1'b0;
@@ -72,12 +77,14 @@ module lahqo_ctrl #(
 
             // A trim cut short by enable low or override leaves no result.
             if (override || !enable) begin
-                state <= IDLE;
-                busy  <= 1'b0;
+                state  <= IDLE;
+                osc_en <= 1'b0;
+                busy   <= 1'b0;
             end else if (enable_rise) begin
-                state <= WAITING;
-                timer <= WW'(WAIT - 1);
-                busy  <= 1'b1;
+                state  <= WAITING;
+                timer  <= WW'(WAIT - 1);
+                osc_en <= 1'b0;
+                busy   <= 1'b1;
                 done  <= 1'b0;
                 fail  <= 1'b0;
             end else begin
@@ -85,16 +92,18 @@ module lahqo_ctrl #(
                     IDLE: ;
                     WAITING: begin
                         if (timer == '0) begin
-                            state <= SEARCHING;
-                            start <= 1'b1;
+                            state  <= SEARCHING;
+                            start  <= 1'b1;
+                            osc_en <= 1'b1;
                         end else begin
                             timer <= timer - 1'b1;
                         end
                     end
                     SEARCHING: begin
                         if (search_over) begin
-                            state <= IDLE;
-                            busy  <= 1'b0;
+                            state  <= IDLE;
+                            osc_en <= 1'b0;
+                            busy   <= 1'b0;
                             done  <= 1'b1;
                             fail  <= search_fail;
                             // A failed search keeps the last good code.

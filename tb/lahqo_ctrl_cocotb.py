@@ -55,7 +55,8 @@ def bench_test(function):
 # ---- Oscillator --------------------------------------------------------------
 
 class Oscillator:
-    """The IP's comparator output: the model's f(code) while en is high, after a start delay."""
+    """The IP's comparator output: the model's f(code) while en is high, after a start delay,
+    and held low while osc_en is low (the comparator is off)."""
 
     def __init__(self, dut, name):
         self.dut = dut
@@ -94,7 +95,7 @@ class Oscillator:
                 edge = crossing + delay + self.random.gauss(0.0, JITTER_PS)
                 await Timer(max(1, round(edge - get_sim_time("ps"))), unit="ps")
                 if dut.en.value == 1:
-                    dut.osc.value = level
+                    dut.osc.value = level if dut.osc_en.value == 1 else 0
 
 
 # ---- Sequences ---------------------------------------------------------------
@@ -157,6 +158,7 @@ async def trim(dut):
 async def finish(dut, began):
     """Wait for done after enable rose at began; the trim time in ns, or None."""
     await clocks(dut, 2)
+    check(dut.osc_en.value == 0, f"osc_en high while the wait runs ({status(dut)})")
     if dut.done.value == 1:
         return None
     limit = (trim_clocks(dut) + 100) * CLOCK_NS
@@ -169,7 +171,8 @@ async def finish(dut, began):
 
 
 def status(dut):
-    return f"busy={dut.busy.value} done={dut.done.value} fail={dut.fail.value} code={int(dut.code.value)}"
+    return (f"busy={dut.busy.value} done={dut.done.value} fail={dut.fail.value} osc_en={dut.osc_en.value} "
+            f"code={int(dut.code.value)}")
 
 
 async def expect_trim(dut, law, name):
@@ -180,7 +183,8 @@ async def expect_trim(dut, law, name):
     code = int(dut.code.value)
     best = fcode.nearest(law)
     report(f"{name}: code {code}, nearest {best}, f {law[code]:.4f} MHz, trim time {took / 1000:.3f} us")
-    check(dut.busy.value == 0 and dut.fail.value == 0 and dut.en.value == 1, f"{name}: {status(dut)} en={dut.en.value}")
+    check(dut.busy.value == 0 and dut.fail.value == 0 and dut.osc_en.value == 0 and dut.en.value == 1,
+          f"{name}: {status(dut)} en={dut.en.value}")
     check(abs(code - best) <= 1, f"{name}: code {code} is not within one code of {best}")
     expected = trim_clocks(dut) * CLOCK_NS
     check(expected - CLOCK_NS <= took <= expected + 2 * CLOCK_NS,
@@ -198,8 +202,8 @@ def expect_failed(dut, took, held, name):
 async def expect_abort(dut, held, name):
     """Status and code two clocks after a trim is cut short."""
     await clocks(dut, 2)
-    check(dut.busy.value == 0 and dut.done.value == 0 and dut.fail.value == 0 and int(dut.code.value) == held,
-          f"{name}: {status(dut)}, idle with code {held} expected")
+    check(dut.busy.value == 0 and dut.done.value == 0 and dut.fail.value == 0 and dut.osc_en.value == 0
+          and int(dut.code.value) == held, f"{name}: {status(dut)}, idle with code {held} expected")
 
 
 # ---- Tests -------------------------------------------------------------------
@@ -267,7 +271,7 @@ async def restart(dut):
     held = int(dut.code.value)
     await set_enable(dut, 0, 2000)
     await set_enable(dut, 1, 40000)
-    check(dut.busy.value == 1, f"restart: not busy 40 us after enable ({status(dut)})")
+    check(dut.busy.value == 1 and dut.osc_en.value == 1, f"restart: not searching 40 us after enable ({status(dut)})")
     await set_enable(dut, 0)
     await expect_abort(dut, held, "enable low mid-search")
     check(dut.en.value == 0, "enable low mid-search: en is still high")
@@ -297,8 +301,8 @@ async def override(dut):
     changes = 0
     for _ in range(trim_clocks(dut)):
         await FallingEdge(dut.clk)
-        changes += dut.busy.value != 0 or int(dut.code.value) != 0x5A
-    check(changes == 0, f"override, enable high: busy or a code other than 90 seen in {changes} clocks")
+        changes += dut.busy.value != 0 or dut.osc_en.value != 0 or int(dut.code.value) != 0x5A
+    check(changes == 0, f"override, enable high: busy, osc_en or a code other than 90 seen in {changes} clocks")
     check(dut.done.value == 1 and dut.fail.value == 0, f"override: the last trim's status lost ({status(dut)})")
 
     dut.override_code.value = 0xA5

@@ -19,22 +19,22 @@ module logic_reset_tb;
 
     // lahqo_ctrl, with a short wait
     logic [7:0] code;
-    logic en, busy, done, fail;
+    logic en, osc_en, busy, done, fail;
     lahqo_ctrl #(.WAIT(WAIT)) ctrl (.clk, .rst_n, .enable, .osc, .override, .override_code,
-                                    .en, .code, .busy, .done, .fail);
+                                    .en, .code, .osc_en, .busy, .done, .fail);
 
     always #12.5 if (clk_on) clk = ~clk;
 
     // ---- Checks ----
     // Every output bit of both must be 0 or 1. The reset values are code 128 and idle, with
-    // lahqo_ctrl's en low.
+    // lahqo_ctrl's en and osc_en low.
     wire [10:0] search_outputs = {search_code, search_busy, search_done, search_fail};
-    wire [11:0] ctrl_outputs   = {en, code, busy, done, fail};
-    logic [22:0] unknown = '0;   // output bits seen x or z at any check
+    wire [12:0] ctrl_outputs   = {en, code, osc_en, busy, done, fail};
+    logic [23:0] unknown = '0;   // output bits seen x or z at any check
 
     task automatic check(input string name, input bit search_reset, input bit ctrl_reset);
-        logic [22:0] outputs = {search_outputs, ctrl_outputs};
-        for (int i = 0; i < 23; i++)
+        logic [23:0] outputs = {search_outputs, ctrl_outputs};
+        for (int i = 0; i < 24; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
         if ($isunknown(outputs)) begin
             $display("MISS %s: unknown output, trim_search %b, lahqo_ctrl %b", name, search_outputs, ctrl_outputs);
@@ -42,7 +42,7 @@ module logic_reset_tb;
         end else if (search_reset && search_outputs !== {8'd128, 3'b000}) begin
             $display("MISS %s: trim_search %b, not the reset values", name, search_outputs);
             failures++;
-        end else if (ctrl_reset && ctrl_outputs !== {1'b0, 8'd128, 3'b000}) begin
+        end else if (ctrl_reset && ctrl_outputs !== {1'b0, 8'd128, 4'b0000}) begin
             $display("MISS %s: lahqo_ctrl %b, not the reset values", name, ctrl_outputs);
             failures++;
         end
