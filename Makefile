@@ -9,7 +9,7 @@ BUILD   := build
 JOBS    ?= 2
 SAMPLES ?= 8
 
-.PHONY: all sim trim trim-mismatch crossings bench test pytest lint rtl-test flow signoff plots layout layout-png clean
+.PHONY: all sim trim trim-mismatch crossings bench test pytest lint rtl-test flow signoff plots datasheet-plots layout layout-png clean
 
 all: test
 
@@ -103,6 +103,12 @@ plots:
 
 # Pictures of the drawn cells in doc/, with KLayout's Python module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# Datasheet plots from a finished sign-off run, named in their titles: make datasheet-plots RUN=C11
+SIGNOFF_RUN ?= $(BUILD)/signoff/lahqo
+datasheet-plots:
+	$(PYTHON) tools/plots.py $(SIGNOFF_RUN)/spec/trim/tt --out doc/plots --run "run $(RUN)"
+	$(PYTHON) tools/datasheet_plots.py $(SIGNOFF_RUN) --name "run $(RUN)"
+
 layout-png: layout
 	$(LAYOUT_PYTHON) tools/layout_png.py ota cdu caps
 

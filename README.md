@@ -44,6 +44,7 @@ The top cell `lahqo` (cells/lahqo.sp) has these pins.
 | d0..d7 | input | tail code, d0 the LSB, from the trim search or an override |
 | io1..io4 | output | 0, 90, 180 and 270 degree currents, 20 uA peak, positive leaving the pin, io1 lagging io2 |
 | osc | output | comparator clock for the trim search, high while io1's sense current flows in |
+| osc_en | input | comparator on, high while the trim search counts; low holds osc low and stops its switching |
 | vcm | output | mid-rail level, brought out for the load |
 
 The blocks meet on these ports. Currents named i* sink into the block that names them.
@@ -53,7 +54,7 @@ The blocks meet on these ports. Currents named i* sink into the block that names
 | bias | iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac | reference mirrors, bias bus, vcm, vz and its holds, self-timed rdy |
 | dac | d0..d7 it2 it3 ita idac | I_T = I_u (56 + code), three cascoded copies sinking I_T |
 | ampl | ipk_p ipk_n ita itail1 iref_amp en rdy | amplitude loop: itail1 = I_T (1 + delta) from the rectified io1 copy |
-| zcd | iin out en | current comparator, out high while current flows into iin |
+| zcd | iin out en on | current comparator, out high while current flows into iin; on low stops the comparing branch and holds out low |
 | cdu | p n z | current differencing unit, current into p leaves z, current into n enters it |
 | ota | in ref tail xa xb xc xe xf | doublet transconductor, xa and xb +1x, xc -1x, xe +2x, xf -2x of Gm (v(in) - v(ref)) |
 | cdta | p n z xa..xf tail vz | cdu and ota, one cell for all three CDTAs |

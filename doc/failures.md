@@ -730,6 +730,16 @@ remains dominated by the OTA mirror units.
   rail instead of switched off (no floating node). A 6 us start-up run at ff_cold now takes 25 s
   (was 105 s); method=gear, xmu=0.4, abstol=1e-10 and gmin=1e-10 had each changed nothing.
 
+- **CI ran 47.7 minutes (the landing of commit cc6b573), over the 45-minute bound.** Profiling the
+  phase bench showed the comparator's switching taking about 40 % of the Newton iterations at tt
+  and 50 % at ff_cold, in every oscillator run, although its output is used only while the trim
+  search counts. Fix: the comparator's comparing branch and output run only while the new pin
+  osc_en is high (lahqo_ctrl raises it while the search runs); its input stage still follows en,
+  so iin stays at vcm for the OTA output that feeds it. The phase bench at tt fell from 106 s to
+  71 s (phase error 1.402 to 1.361 deg, f 5.2159 to 5.2025 MHz, io1 20.145 to 20.141 uA), and the
+  comparator draws 20.3 uA while off (zcd bench, idd_idle_ua at tt). The t_rdy mismatch run also
+  moved to its own 2.5 us deck (rdy bench, 4.6 s a run against 41 s for the 10 us bias bench).
+
 ## node DC servos
 
 - **The servo presets let go during the hold** (phase bench at tt). An nfet alone cannot pass vz
