@@ -372,6 +372,8 @@ def main():
     print(f"delta_pct = {figures['delta_pct']:.4g}")
     print(f"phase_err_deg = {figures['phase_err_deg']:.4g}")
     print(f"ratio_db = {figures['ratio_db']:.4g}")
+    print(f"io1_ua = {figures['io1_ua']:.5g}")
+    print(f"io2_ua = {figures['io2_ua']:.5g}")
     print(f"tran_phase_err_deg = {measured['phase_err_deg']:.4g}")
     print(f"tran_ratio_db = {-measured['amp_ratio_db']:.4g}")
     print(f"tran_amp_ua = {measured['amp_ua']:.5g}")

@@ -117,14 +117,12 @@ def complex_array(value, name):
     return array[..., 0] + 1j * array[..., 1]
 
 
-def in_log_frequency(frequency, grid, values):
-    """values (last axis on grid) at frequency, linear in log f, real and imaginary apart."""
+def at_frequency(frequency, grid, values):
+    """values (last axis on grid) at a frequency, linear in f, so a capacitor's j omega C is exact."""
     if not grid[0] <= frequency <= grid[-1]:
         raise ModelError(f"{frequency:.4g} Hz lies outside the block runs' {grid[0]:.3g} to {grid[-1]:.3g} Hz")
-    x = np.log(frequency)
-    axis = np.log(grid)
-    k = min(max(int(np.searchsorted(axis, x)) - 1, 0), len(axis) - 2)
-    share = (x - axis[k]) / (axis[k + 1] - axis[k])
+    k = min(max(int(np.searchsorted(grid, frequency)) - 1, 0), len(grid) - 2)
+    share = (frequency - grid[k]) / (grid[k + 1] - grid[k])
     return values[..., k] * (1 - share) + values[..., k + 1] * share
 
 
@@ -193,10 +191,10 @@ class Ota:
         return brentq(lambda tail: curve(tail) - gm, low, high, xtol=1e-12)
 
     def h(self, output, tail, frequency):
-        return complex(in_log_frequency(frequency, self.frequency, in_tail(tail, self.tail, self.response[output])))
+        return complex(at_frequency(frequency, self.frequency, in_tail(tail, self.tail, self.response[output])))
 
     def y_in(self, tail, frequency):
-        return complex(in_log_frequency(frequency, self.frequency, in_tail(tail, self.tail, self.input_admittance)))
+        return complex(at_frequency(frequency, self.frequency, in_tail(tail, self.tail, self.input_admittance)))
 
     def path(self, output, tail, frequency):
         """beta h of an output: its transconductance over the pair's gm, with the sign left out."""
@@ -223,7 +221,7 @@ class Blocks:
 
     def alpha(self, side, frequency):
         values = self.alpha_p if side == "p" else self.alpha_n
-        return complex(in_log_frequency(frequency, self.frequency, values))
+        return complex(at_frequency(frequency, self.frequency, values))
 
     def coefficients(self, frequency, tails):
         """Coefficients at a frequency for the tails (I1, I2, I3) of CDTA1..3."""
@@ -231,8 +229,8 @@ class Blocks:
         ota = self.ota
         ap = self.alpha("p", frequency)
         an = self.alpha("n", frequency)
-        yz = complex(in_log_frequency(frequency, self.frequency, self.z_admittance))
-        caps = in_log_frequency(frequency, self.frequency, self.caps)
+        yz = complex(at_frequency(frequency, self.frequency, self.z_admittance))
+        caps = at_frequency(frequency, self.frequency, self.caps)
         omega = 2 * np.pi * frequency
         y1 = caps[0, 0] + 1j * omega * self.wires[0] + 2 * yz + ota.y_in(one, frequency) + ota.y_in(two, frequency)
         y2 = caps[1, 1] + 1j * omega * self.wires[1] + yz + ota.y_in(three, frequency)
@@ -324,7 +322,7 @@ def blocks(data):
 # Solution at one code
 # ----------------------------------------------------------------------------
 
-Solution = namedtuple("Solution", "code f_hz gm1 gm2 gm3 tails delta ratio amplitudes")
+Solution = namedtuple("Solution", "code f_hz gm1 gm2 gm3 tails delta ratio amplitudes io1_a io2_a")
 
 
 def solve(blocks, code, iterations=30):
@@ -353,7 +351,9 @@ def solve(blocks, code, iterations=30):
         raise ModelError(f"code {code}: the amplitudes did not converge in {iterations} passes")
     tails = (one, two, three)
     c = blocks.coefficients(f, tails)
-    return Solution(code, f, gm1, gm2, gm3, tails, one / two - 1, outputs(gm2, gm3, c), (v1, v2))
+    io1 = abs(c.o1) * gm3 * v2
+    io2 = abs(c.o2) * gm2 * v1
+    return Solution(code, f, gm1, gm2, gm3, tails, one / two - 1, outputs(gm2, gm3, c), (v1, v2), io1, io2)
 
 
 def sweep(blocks):
@@ -379,6 +379,8 @@ def figures(solutions, nominal):
         "delta_pct": at.delta * 100,
         "phase_err_deg": phase_error_deg(at.ratio),
         "ratio_db": 20 * math.log10(abs(at.ratio)),
+        "io1_ua": at.io1_a * 1e6,
+        "io2_ua": at.io2_a * 1e6,
         "f_code0_mhz": frequency[0] / 1e6,
         "f_code255_mhz": frequency[-1] / 1e6,
         "range_codes": len(inside),
@@ -391,8 +393,8 @@ def parameters_at(blocks, solution):
     one, two, three = solution.tails
     ota = blocks.ota
     omega = 2 * math.pi * f
-    caps = in_log_frequency(f, blocks.frequency, blocks.caps)
-    yz = complex(in_log_frequency(f, blocks.frequency, blocks.z_admittance))
+    caps = at_frequency(f, blocks.frequency, blocks.caps)
+    yz = complex(at_frequency(f, blocks.frequency, blocks.z_admittance))
     lag = -(np.angle(blocks.alpha("p", f)) * 2 + np.angle(ota.h("xc", two, f)) + np.angle(ota.h("xa", three, f)))
     return {
         "alpha_p": abs(blocks.alpha_p[0]),
