@@ -9,7 +9,7 @@ BUILD   := build
 JOBS    ?= 2
 SAMPLES ?= 8
 
-.PHONY: all sim trim trim-mismatch crossings bench test pytest rtl-test signoff plots layout layout-png clean
+.PHONY: all sim trim trim-mismatch crossings bench fcode spectrum noise test pytest rtl-test signoff plots layout layout-png clean
 
 all: test
 
@@ -56,6 +56,25 @@ crossings:
 # One bench at one corner while designing: make bench BENCH=cdta CORNER=ss_cold
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS) --out $(BUILD)/$(BENCH)
+
+# ---- Model (outside CI) ----
+
+# The model bench at every corner, one after the other; model/fcode.csv from their tables
+fcode: layout
+	for corner in tt ss_cold ss_hot ff_cold; do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 --out $(BUILD)/fcode/$$corner || exit 1; \
+	done
+	$(PYTHON) tools/fcode.py $(BUILD)/fcode --out model/fcode.csv
+
+# Long io1 spectrum of the model's nonlinear equations, on the block runs of the model bench at tt
+spectrum: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(BUILD)/spectrum
+	$(PYTHON) model/spectrum.py $(BUILD)/spectrum/spec/model/tt/parameters.json --out doc/plots/model_spectrum_tt.png
+
+# Close-in amplitude noise of io1, an estimate from .noise of the blocks at tt
+noise:
+	mkdir -p $(BUILD)/noise
+	signoff sim $(CONFIG) noise --corner tt --samples 0 -j 1 --out $(BUILD)/noise
 
 # ---- Tests and sign-off ----
 
