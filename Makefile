@@ -72,9 +72,9 @@ spectrum: layout
 	$(PYTHON) model/spectrum.py $(BUILD)/spectrum/spec/model/tt/parameters.json --out doc/plots/model_spectrum_tt.png
 
 # Close-in amplitude noise of io1, an estimate from .noise of the blocks at tt
-noise:
-	mkdir -p $(BUILD)/noise
-	signoff sim $(CONFIG) noise --corner tt --samples 0 -j 1 --out $(BUILD)/noise
+noise: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(BUILD)/noise
+	SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/noise/spice $(PYTHON) model/noise.py $(BUILD)/noise/spec/model/tt
 
 # ---- Tests and sign-off ----
 
