@@ -143,6 +143,38 @@ def caps_deck():
     return "\n".join(lines + control(*steps)) + "\n"
 
 
+def node_loads(path=ROOT / "cells/lahqo.sp"):
+    """The top's own instances on the loop nodes (holds and servo inputs), taken from its netlist."""
+    found = [line for line in path.read_text().splitlines()
+             if line[:1].lower() == "x" and {"node1", "node2"} & set(line.split()) and "core" not in line.split()]
+    if not found:
+        raise BenchError("cells/lahqo.sp: no hold or servo found on node1 or node2")
+    return found
+
+
+def loads_deck(vdd):
+    """Admittances of the holds and servo inputs on the loop nodes, and the servos' outputs, in operation."""
+    lines = block_head("holds and servos on the loop nodes") + [
+        "vidac idac 0 {vdd-1.1}",
+        "vvss vss 0 0",
+        "vrel rel 0 {vdd}",
+        "vrelb relb 0 0",
+        "vacq acq 0 0",
+        "ezq zq 0 vz 0 1",
+        "vn1 node1 zq dc 0 ac 1",
+        "vn2 node2 zq dc 0 ac 0",
+        "vsv1 sv1 vcm3 0",
+        "vsv3 sv3 vcm3 0",
+        *node_loads(),
+    ]
+    currents = "i(vn1) i(vn2) i(vsv1) i(vsv3)"
+    steps = ["op",
+             f"ac {AC}", f"wrdata loads_1.txt {currents}",
+             "alter vn1 acmag = 0", "alter vn2 acmag = 1",
+             f"ac {AC}", f"wrdata loads_2.txt {currents}"]
+    return "\n".join(lines + control(*steps)) + "\n"
+
+
 def dac_deck(vdd):
     """it2 and it3 at code 0 and with each bit alone, each copy into an OTA tail at balance."""
     lines = block_head("DAC base and bit currents") + [
@@ -275,6 +307,15 @@ def caps_parameters(folder):
     return {"admittance_s": pairs(matrix)}
 
 
+def loads_parameters(folder):
+    """Admittance matrix of the node loads, and each servo's output current per volt on the node it senses."""
+    _, one = complex_columns(table(folder / "loads_1.txt", 9))
+    _, two = complex_columns(table(folder / "loads_2.txt", 9))
+    matrix = np.array([[-one[:, 0], -two[:, 0]], [-one[:, 1], -two[:, 1]]])
+    return {"admittance_s": pairs(matrix), "servo_node2_to_sv1_s": pairs(two[:, 2]),
+            "servo_node1_to_sv3_s": pairs(one[:, 3])}
+
+
 def dac_parameters(text):
     out = {"base_a": {}, "bit_a": {}}
     for copy in ("it2", "it3"):
@@ -312,11 +353,12 @@ def ota_and_dac(folder, vdd):
     return ota, dac_parameters(run(folder, "dac", dac_deck(vdd)))
 
 
-def passives(folder):
+def passives(folder, vdd):
     run(folder, "cdu", cdu_deck())
     run(folder, "caps", caps_deck())
+    run(folder, "loads", loads_deck(vdd))
     frequency, cdu = cdu_parameters(folder)
-    return frequency, cdu, caps_parameters(folder)
+    return frequency, cdu, caps_parameters(folder), loads_parameters(folder)
 
 
 def transistors(folder):
@@ -345,10 +387,11 @@ def main():
         with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
             tran = pool.submit(transistors, folder)
             ota = pool.submit(ota_and_dac, folder, vdd)
-            rest = pool.submit(passives, folder)
-            (ota_data, dac_data), (frequency, cdu_data, caps_data) = ota.result(), rest.result()
+            rest = pool.submit(passives, folder, vdd)
+            (ota_data, dac_data), (frequency, cdu_data, caps_data, loads_data) = ota.result(), rest.result()
             parameters = {"corner": env("SIGNOFF_CORNER"), "frequency_hz": frequency.tolist(), "ota": ota_data,
-                          "cdu": cdu_data, "caps": caps_data, "wires_f": wire_loads(), "dac": dac_data}
+                          "cdu": cdu_data, "caps": caps_data, "loads": loads_data, "wires_f": wire_loads(),
+                          "dac": dac_data}
             path = folder / "parameters.json"
             path.write_text(json.dumps(parameters))
             model = oscillator.load(path)

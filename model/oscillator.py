@@ -9,8 +9,10 @@ of CDTA k:
     Y2 v2 + Y21 v1 = -ap3 G2c v1                                   (node 2)
 
 CDTA2's inverting output xc feeds node 2 through CDU3's p input. Y1 and Y2 hold the capacitor
-array, the wires, the CDU z outputs and the OTA inputs on each node, so the node losses are their
-real parts and the excess phase is the angle of the alphas and responses. gm1 is whatever puts a
+array, the wires, the CDU z outputs, the OTA inputs and the top's holds and servo inputs on each
+node, so the node losses are their real parts and the excess phase is the angle of the alphas and
+responses. Each node's DC servo senses the other node and feeds an n input, which adds an
+Y12 = an S1 and Y21 = an S3 (S the servo's output current per volt). gm1 is whatever puts a
 root of the determinant on the j-omega axis (the amplitude loop finds it), gm2 and gm3 are the
 OTA's describing-function transconductances at the regulated amplitude (CDTA3's xb at 10 uA
 peak). The outputs are io2 = G2e v1 and io1 = -G3f v2.
@@ -210,6 +212,9 @@ class Blocks:
     alpha_n: np.ndarray       # -iz / in, complex
     z_admittance: np.ndarray  # S, complex: CDU z output
     caps: np.ndarray          # S, complex (2, 2, frequency): capacitor array
+    loads: np.ndarray         # S, complex (2, 2, frequency): holds and servo inputs
+    servo1: np.ndarray        # S, complex: node 2 to CDU1's n input
+    servo3: np.ndarray        # S, complex: node 1 to CDU3's n input
     wires: tuple              # F on node 1 and node 2
     base: dict                # copy name: A at code 0
     bits: dict                # copy name: A added by each bit, d0 first
@@ -230,12 +235,15 @@ class Blocks:
         ap = self.alpha("p", frequency)
         an = self.alpha("n", frequency)
         yz = complex(at_frequency(frequency, self.frequency, self.z_admittance))
-        caps = at_frequency(frequency, self.frequency, self.caps)
+        nodes = at_frequency(frequency, self.frequency, self.caps + self.loads)
+        servo1 = complex(at_frequency(frequency, self.frequency, self.servo1))
+        servo3 = complex(at_frequency(frequency, self.frequency, self.servo3))
         omega = 2 * np.pi * frequency
-        y1 = caps[0, 0] + 1j * omega * self.wires[0] + 2 * yz + ota.y_in(one, frequency) + ota.y_in(two, frequency)
-        y2 = caps[1, 1] + 1j * omega * self.wires[1] + yz + ota.y_in(three, frequency)
+        y1 = nodes[0, 0] + 1j * omega * self.wires[0] + 2 * yz + ota.y_in(one, frequency) + ota.y_in(two, frequency)
+        y2 = nodes[1, 1] + 1j * omega * self.wires[1] + yz + ota.y_in(three, frequency)
         return Coefficients(
-            y1=complex(y1), y12=complex(caps[0, 1]), y21=complex(caps[1, 0]), y2=complex(y2),
+            y1=complex(y1), y12=complex(nodes[0, 1] + an * servo1), y21=complex(nodes[1, 0] + an * servo3),
+            y2=complex(y2),
             k1=ap * ota.path("xa", one, frequency),
             k2=an * ota.path("xa", two, frequency),
             k12=ap * ota.path("xa", three, frequency),
@@ -293,9 +301,15 @@ def blocks(data):
     alpha_n = complex_array(cdu["alpha_n"], "cdu.alpha_n")
     z_admittance = complex_array(cdu["z_admittance_s"], "cdu.z_admittance_s")
     caps = complex_array(data["caps"]["admittance_s"], "caps.admittance_s")
+    loads = complex_array(data["loads"]["admittance_s"], "loads.admittance_s")
+    servo1 = complex_array(data["loads"]["servo_node2_to_sv1_s"], "loads.servo_node2_to_sv1_s")
+    servo3 = complex_array(data["loads"]["servo_node1_to_sv3_s"], "loads.servo_node1_to_sv3_s")
     for name, array, shape in (("cdu.alpha_p", alpha_p, frequency.shape), ("cdu.alpha_n", alpha_n, frequency.shape),
                                ("cdu.z_admittance_s", z_admittance, frequency.shape),
-                               ("caps.admittance_s", caps, (2, 2, frequency.size))):
+                               ("caps.admittance_s", caps, (2, 2, frequency.size)),
+                               ("loads.admittance_s", loads, (2, 2, frequency.size)),
+                               ("loads.servo_node2_to_sv1_s", servo1, frequency.shape),
+                               ("loads.servo_node1_to_sv3_s", servo3, frequency.shape)):
         if array.shape != shape:
             raise ValueError(f"{name} has shape {array.shape}, {shape} expected")
 
@@ -309,13 +323,14 @@ def blocks(data):
 
     wires = (float(data["wires_f"]["node1"]), float(data["wires_f"]["node2"]))
     values = [*tail, *vd, *beta.values(), *base.values(), *bits["it2"], *bits["it3"], *wires]
-    arrays = [*transfer.values(), *response.values(), admittance, alpha_p, alpha_n, z_admittance, caps]
+    arrays = [*transfer.values(), *response.values(), admittance, alpha_p, alpha_n, z_admittance, caps, loads,
+              servo1, servo3]
     if not np.all(np.isfinite(values)) or not all(np.all(np.isfinite(array)) for array in arrays):
         raise ValueError("a parameter is not a finite number")
     return Blocks(corner=str(data["corner"]),
                   ota=Ota(tail, vd, transfer, beta, ota_frequency, response, admittance),
                   frequency=frequency, alpha_p=alpha_p, alpha_n=alpha_n, z_admittance=z_admittance,
-                  caps=caps, wires=wires, base=base, bits=bits)
+                  caps=caps, loads=loads, servo1=servo1, servo3=servo3, wires=wires, base=base, bits=bits)
 
 
 # ----------------------------------------------------------------------------
@@ -394,6 +409,7 @@ def parameters_at(blocks, solution):
     ota = blocks.ota
     omega = 2 * math.pi * f
     caps = at_frequency(f, blocks.frequency, blocks.caps)
+    loads = at_frequency(f, blocks.frequency, blocks.loads)
     yz = complex(at_frequency(f, blocks.frequency, blocks.z_admittance))
     lag = -(np.angle(blocks.alpha("p", f)) * 2 + np.angle(ota.h("xc", two, f)) + np.angle(ota.h("xa", three, f)))
     return {
@@ -417,5 +433,8 @@ def parameters_at(blocks, solution):
         "c1_pf": caps[0, 0].imag / omega * 1e12,
         "c2_pf": caps[1, 1].imag / omega * 1e12,
         "cin_ota_ff": ota.y_in(two, f).imag / omega * 1e15,
+        "c_loads1_ff": loads[0, 0].imag / omega * 1e15,
+        "c_loads2_ff": loads[1, 1].imag / omega * 1e15,
+        "servo1_us": abs(complex(at_frequency(f, blocks.frequency, blocks.servo1))) * 1e6,
         "gin_ota_us": ota.y_in(two, f).real * 1e6,
     }

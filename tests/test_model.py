@@ -51,6 +51,8 @@ def ideal_parameters(c1=C, c2=C, bit6_units=64):
         "cdu": {"alpha_p": pairs(np.ones(frequency.size)), "alpha_n": pairs(np.ones(frequency.size)),
                 "z_admittance_s": pairs(np.zeros(frequency.size))},
         "caps": {"admittance_s": pairs(caps)},
+        "loads": {"admittance_s": pairs(0 * caps), "servo_node2_to_sv1_s": pairs(np.zeros(frequency.size)),
+                  "servo_node1_to_sv3_s": pairs(np.zeros(frequency.size))},
         "wires_f": {"node1": 0.0, "node2": 0.0},
         "dac": {"base_a": {"it2": 56 * UNIT, "it3": 56 * UNIT},
                 "bit_a": {copy: [units[bit] * UNIT for bit in range(8)] for copy in ("it2", "it3")}},
@@ -174,7 +176,7 @@ def test_missing_file_fails_with_the_model_error(tmp_path):
         oscillator.load(tmp_path / "none.json")
 
 
-@pytest.mark.parametrize("cut", [("cdu",), ("ota", "beta"), ("dac", "bit_a", "it3")])
+@pytest.mark.parametrize("cut", [("cdu",), ("ota", "beta"), ("dac", "bit_a", "it3"), ("loads", "servo_node2_to_sv1_s")])
 def test_missing_entry_fails_with_the_model_error(tmp_path, cut):
     data = ideal_parameters()
     parent = data

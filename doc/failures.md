@@ -777,3 +777,19 @@ remains dominated by the OTA mirror units.
   nets). Fix: 1.4 um areas (via4.1 + 2 via4.4 = 1.18 um).
 - **The caps array coupled c1 to c2 by 39 fF** with its two tracks 0.6 um apart in each gap.
   Fix: 3 um apart, 26 fF (the rest is between neighbouring plates).
+
+## model (bench model, figures from the model)
+
+- **The transistor run of the model bench stopped with "too few nodes: xcore"** (first run at
+  tt). The block decks in the run folder were named ota.sp, cdu.sp and caps.sp, and ngspice found
+  them before cells/ when cdta.sp and core.sp included those names; caps.sp ends in `.end`, which
+  cut the core's subcircuit short. Fix: every deck the bench writes is named NAME_run.sp.
+- **The OTA's DC transfer took 85 s a tail.** A DC sweep of the input with the real bias cell
+  needed gmin stepping at every one of its 241 points. Fix: a 60 us transient ramp over the same
+  range (1.8 s a tail), which agrees with the sweep within one 2.5 mV step's change of current.
+  The whole bench now takes 46 to 58 s a corner on three threads.
+- **The first time-domain loop of make spectrum rang in amplitude** (io1 at 30.6 uA peak and a
+  line at -11 dBc, 0.38 MHz below the carrier, at tt). A pure integrator standing for the
+  amplitude loop closed a second integrator round the oscillator's own amplitude response. Fix: a
+  proportional-integral loop with a pole on the rectified error, as the circuit's integrator has
+  a zero: 19.96 uA and no line above the harmonics.
