@@ -793,3 +793,12 @@ remains dominated by the OTA mirror units.
   amplitude loop closed a second integrator round the oscillator's own amplitude response. Fix: a
   proportional-integral loop with a pole on the rectified error, as the circuit's integrator has
   a zero: 19.96 uA and no line above the harmonics.
+- **The model's frequency read 1.5 to 2.4 % above the transistor run at every corner** (runs
+  m_tt, m_ss_cold, m_ss_hot and m_ff_cold: 5.298 against 5.203 MHz at tt). The error grew with
+  frequency, as a missing capacitance does. Removing the n input's extra lag (2.4 deg against 1.1
+  deg for p) would have moved the model by 1.1 %, but a 10 uA transient of the CDU alone gave the
+  same lag as its ac run, so the lag is real. The node loads were not: the model carried the
+  capacitor array, the wires, the CDU z outputs and the OTA inputs, and left out the top's holds
+  and the servos' input pairs. Fix: a block run of those instances, their lines read from
+  cells/lahqo.sp, adds 49 fF to node 1 and 55 fF to node 2 at tt, and f_err fell to 0.85 % (run
+  m2_tt).
