@@ -5,7 +5,6 @@
 
 import concurrent.futures
 import json
-import math
 import os
 import re
 import subprocess
@@ -21,7 +20,7 @@ import oscillator                             # noqa: E402
 import trim                                   # noqa: E402  deck head and ngspice runner
 
 # ---- Block runs --------------------------------------------------------------
-TAILS_UA  = np.geomspace(9, 130, 16)          # code 0 at -40 % to code 255 with delta +60 %
+TAILS_UA  = np.geomspace(9, 130, 16)          # CDTA1 from delta -40 % at code 0 to +60 % at code 255
 SWEEP_V   = 0.3                               # DC transfer, v(in) - v(ref)
 RAMP_S    = 60e-6                             # ramp time of the DC transfer
 RAMP_STEP = 0.25e-6                           # 2.5 mV a point
@@ -35,9 +34,9 @@ RUN_END = 32e-6
 TMAX    = "8n"
 JOBS    = int(os.environ.get("LAHQO_JOBS", "3"))
 
-# ngspice looks for an .include file in the folder of the deck that includes the header first,
-# so a deck named after a cell (ota.sp, caps.sp) in the run folder would replace that cell's
-# file in cells/ for the transistor run. Every deck here ends in _run.sp.
+# ngspice resolves a relative .include in the run folder first, so a deck named after a cell
+# (ota.sp, caps.sp) there replaced that cell's file when cells/cdta.sp and cells/core.sp included
+# it in the transistor run. Every deck here ends in _run.sp.
 DECK = "{}_run.sp"
 
 

@@ -13,9 +13,7 @@ at f0 (CDU z outputs and OTA outputs into the CDUs) are listed for reference.
 """
 
 import argparse
-import json
 import math
-import os
 import re
 import subprocess
 import sys
