@@ -157,6 +157,45 @@ io1 spectrum of that `make sim` run), `doc/layout_ota.png`, `doc/layout_cdu.png`
 `doc/layout_caps.png` (KLayout renderings of the drawn cells, made by `make layout-png` with
 tools/layout_png.py from the GDS of this commit's scripts).
 
+## Model
+
+The model bench (`model`: benches/model.py and model/oscillator.py) solves the loop's
+characteristic equation (the architecture's section 1, with this design's node assignment) at
+every code. Its parameters come from block runs that it makes at the corner: the OTA's DC
+transfer and ac response of every output at 16 tails, alpha of the CDU's p and n paths and its z
+admittance, the capacitor array, the DAC's base and each bit's current into an OTA tail, and the
+top's holds and servo inputs on the loop nodes. Gm is the describing function at the regulated
+amplitude (CDTA3's detector copy at 10 uA peak), gm1 is whatever puts a root on the j-omega axis,
+and the node losses and excess phase enter through the complex admittances and responses. The
+bench compares the model's frequency at code 70 with a 32 us transistor run of the whole
+oscillator that it makes at the same corner. It takes 45 to 58 s a corner on three threads.
+
+The figures below come from `make fcode` on commit 1250d83 (runs build/fcode/CORNER). f_tran is
+from the transistors, every other figure is from the model.
+
+| figure (limit) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| f at code 70 (model), MHz | 5.247 | 5.299 | 4.245 | 6.617 |
+| f at code 70 (transistors), MHz | 5.203 | 5.247 | 4.213 | 6.541 |
+| f_err_pct (-3 to 3) | 0.85 | 0.98 | 0.75 | 1.16 |
+| step_max_pct (at most 2) | 1.68 | 1.71 | 1.69 | 1.69 |
+| imbalance_db (at most 0.5, stretch) | 0.26 | 0.26 | 0.25 | 0.28 |
+
+The largest step is always the first, from code 0 to 1 (one unit on the base of 56).
+model/fcode.csv holds the model's frequency at every code and corner. With the planted fault
+dac_bit6_half the step from code 63 to 64 is 22 % at tt.
+
+`make spectrum` (commit 3d3bd95) runs the same equations in the time domain over 4096 cycles at
+tt and code 70, each OTA output as its measured DC transfer and the amplitude loop as a slow
+proportional-integral loop: THD -58.2 dBc and a largest line of -58.4 dBc (the third harmonic),
+at 19.97 uA and 5.18 MHz (`doc/plots/model_spectrum_tt.png`). The transistors give -46.7 dBc
+(run C9), because the model leaves out the CDUs' and mirrors' own distortion. `make noise`
+(commit 3d3bd95) gives an estimate of io1's close-in amplitude noise from `.noise` of the blocks
+at tt (the kit's MOS thermal and flicker noise; no poly resistor is in the path). Inside the
+amplitude loop's band it is the reference's relative noise: -110.7, -118.9 and -126.5 dBc/Hz at
+1, 10 and 100 kHz from the carrier. The noise of CDTA3's xf copy sets a floor of -121.3 dBc/Hz
+outside the loop. The detector's own noise is left out.
+
 ## Mismatch runs
 
 The kit draws each device's mismatch with a sigma divided by sqrt(l w mult), where mult is a
@@ -186,6 +225,9 @@ Python 3 with venv, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project
     make layout           # the drawn cells' GDS into build/layout (never committed)
     make crossings        # each block's shortest bench at the corner crossings (outside CI)
     make layout-png       # doc/layout_*.png from the drawn cells
+    make fcode            # the model bench at every corner, into model/fcode.csv (outside CI)
+    make spectrum         # the model's long io1 spectrum at tt (outside CI)
+    make noise            # close-in amplitude noise of io1 at tt, an estimate (outside CI)
 
 `make test` runs the pytest tests of `tools/wave.py`, the trim search's own Icarus bench and
 `signoff run` on every configuration in `signoff/` (the oscillator's, every bench at all four
