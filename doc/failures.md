@@ -787,3 +787,28 @@ remains dominated by the OTA mirror units.
   nets). Fix: 1.4 um areas (via4.1 + 2 via4.4 = 1.18 um).
 - **The caps array coupled c1 to c2 by 39 fF** with its two tracks 0.6 um apart in each gap.
   Fix: 3 um apart, 26 fF (the rest is between neighbouring plates).
+
+## model (bench model, figures from the model)
+
+- **The transistor run of the model bench stopped with "too few nodes: xcore"** (first run at
+  tt). The block decks in the run folder were named ota.sp, cdu.sp and caps.sp, and ngspice found
+  them before cells/ when cdta.sp and core.sp included those names; caps.sp ends in `.end`, which
+  cut the core's subcircuit short. Fix: every deck the bench writes is named NAME_run.sp.
+- **The OTA's DC transfer took 85 s a tail.** A DC sweep of the input with the real bias cell
+  needed gmin stepping at every one of its 241 points. Fix: a 60 us transient ramp over the same
+  range (1.8 s a tail), which agrees with the sweep within one 2.5 mV step's change of current.
+  The whole bench now takes 46 to 58 s a corner on three threads.
+- **The first time-domain loop of make spectrum rang in amplitude** (io1 at 30.6 uA peak and a
+  line at -11 dBc, 0.38 MHz below the carrier, at tt). A pure integrator standing for the
+  amplitude loop closed a second integrator round the oscillator's own amplitude response. Fix: a
+  proportional-integral loop with a pole on the rectified error, as the circuit's integrator has
+  a zero: 19.96 uA and no line above the harmonics.
+- **The model's frequency read 1.5 to 2.4 % above the transistor run at every corner** (runs
+  m_tt, m_ss_cold, m_ss_hot and m_ff_cold: 5.298 against 5.203 MHz at tt). The error grew with
+  frequency, as a missing capacitance does. Removing the n input's extra lag (2.4 deg against 1.1
+  deg for p) would have moved the model by 1.1 %, but a 10 uA transient of the CDU alone gave the
+  same lag as its ac run, so the lag is real. The node loads were not: the model carried the
+  capacitor array, the wires, the CDU z outputs and the OTA inputs, and left out the top's holds
+  and the servos' input pairs. Fix: a block run of those instances, their lines read from
+  cells/lahqo.sp, adds 49 fF to node 1 and 55 fF to node 2 at tt, and f_err fell to 0.85 % (run
+  m2_tt).
