@@ -241,13 +241,10 @@ def pairs(values):
 
 
 def printed(text, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-    if not found:
-        raise BenchError(f"ngspice printed no {name}")
     try:
-        return float(found[-1])
-    except ValueError:
-        raise BenchError(f"{name} = {found[-1]} is not a number") from None
+        return trim.value(text, name)
+    except trim.TrimError as error:
+        raise BenchError(str(error)) from None
 
 
 def ota_parameters(folder):
