@@ -30,11 +30,17 @@ def test_points_in_code_order_of_their_rows(tmp_path):
     assert points == [(0, 3.2), (255, 8.2), (63, 4.98)]
 
 
-def test_samples_sorted_by_number(tmp_path):
-    run = write_run(tmp_path, ["phase_mismatch,tt sample 10,1.5,deg,extracted",
-                               "phase_mismatch,tt sample 2,0.9,deg,extracted",
-                               "phase_mismatch,tt,1.3,deg,extracted"])
-    assert plots.sampled(plots.values(run), "phase_mismatch") == [(2, 0.9), (10, 1.5)]
+def test_samples_sorted_by_number_and_missing_counted(tmp_path):
+    for number, text in ((10, "phase_err_deg = 1.5\n"), (2, "phase_err_deg = 0.9\n"), (3, "wave.py: not settled\n")):
+        folder = tmp_path / f"spec/phase/tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(text)
+    assert plots.sampled(tmp_path, "phase", "phase_err_deg") == ([(2, 0.9), (10, 1.5)], 1)
+
+
+def test_no_samples_fail(tmp_path):
+    with pytest.raises(plots.PlotError, match="no mismatch samples"):
+        plots.sampled(tmp_path, "phase", "phase_err_deg")
 
 
 def test_last_printed_value(tmp_path):

@@ -86,30 +86,39 @@ def plot_fcode(run, table, law, out, name):
     figure.savefig(out / "fcode.png")
 
 
-def sampled(table, row):
-    found = sorted((int(where.rsplit(" ", 1)[1]), value) for where, value in table.get(row, {}).items()
-                   if where.startswith("tt sample "))
-    return found
+def sampled(run, bench, name):
+    """(sample, value) of a figure that a bench's post printed in each mismatch sample at tt, in
+    sample order, and the number of samples that printed none (a run that gave no value)."""
+    folders = sorted(Path(run, "spec", bench).glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not folders:
+        raise PlotError(f"the run has no mismatch samples of bench {bench}")
+    found, missing = [], 0
+    for folder in folders:
+        try:
+            found.append((int(folder.name.rsplit("_", 1)[1]), printed(folder / "post.log", name)))
+        except PlotError:
+            missing += 1
+    return found, missing
 
 
-def plot_mismatch(table, out, name):
-    phase = sampled(table, "phase_mismatch")
-    amplitude = sampled(table, "phase_amp")
+def plot_mismatch(run, out, name):
+    phase, missing = sampled(run, "phase", "phase_err_deg")
+    amplitude, _ = sampled(run, "phase", "amp_ua")
     if not phase:
-        raise PlotError("the run has no phase_mismatch samples")
+        raise PlotError("no mismatch sample of the phase bench printed phase_err_deg")
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
     left.plot(*zip(*phase), "o", ms=4)
     left.axhline(3, color="k", lw=0.5, ls="--")
     left.set_ylim(0, 3.2)
     left.set_xlabel("mismatch sample")
     left.set_ylabel("quadrature error (deg)")
-    if amplitude:
-        right.plot(*zip(*amplitude), "o", ms=4, color="tab:orange")
+    right.plot(*zip(*amplitude), "o", ms=4, color="tab:orange")
     for level in (19, 21):
         right.axhline(level, color="k", lw=0.5, ls="--")
     right.set_xlabel("mismatch sample")
     right.set_ylabel("io1 amplitude (uA)")
-    figure.suptitle(f"phase bench at tt, code 70, {len(phase)} of 40 samples with a figure ({name})", fontsize=8)
+    figure.suptitle(f"phase bench at tt, code 70: {len(phase)} samples with a figure, {missing} without ({name})",
+                    fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "mismatch_tt.png")
 
@@ -127,7 +136,7 @@ def main():
     try:
         table = values(args.run)
         plot_fcode(args.run, table, fcode.read(args.fcode), out, args.name)
-        plot_mismatch(table, out, args.name)
+        plot_mismatch(args.run, out, args.name)
     except (PlotError, fcode.FcodeError) as error:
         raise SystemExit(f"datasheet_plots.py: {error}")
 
