@@ -740,6 +740,23 @@ remains dominated by the OTA mirror units.
   comparator draws 20.3 uA while off (zcd bench, idd_idle_ua at tt). The t_rdy mismatch run also
   moved to its own 2.5 us deck (rdy bench, 4.6 s a run against 41 s for the 10 us bias bench).
 
+- **The comparator's gating moved four other rows** (run C11, the clean clone of ccc7973). The
+  amplitude loop's reference step overshoots 21.4, 29.9 and 25.3 % at tt, ss_cold and ff_cold (run
+  C9: 16.3, 23.4 and 21.4 %), and the same tt run with osc_en held high gives 12.8 % (run rs_on:
+  commit ccc7973 with lib/code.sp's osc_en source at vdd), so the comparator's state moves the
+  step; the cause is not found yet. recover gives no settled record at ss_hot as
+  well as at ss_cold. The comparator's own input loop has 40.8 to 47.5 deg with the comparator off
+  (48 deg or more with it on in run C9), probably because the half copy of m1, its drain held at
+  vss, sits in triode on the loop's gate node. In return the second start now lands within -0.26 to
+  -0.02 us of the first at every corner (reenable_t90 met; 8.02 us late at ss_hot in run C9), and
+  idd at tt fell from 1.164 to 1.157 mA. The gating is kept, and the three rows stay on the pending
+  list with these figures.
+- **offset_node2 missed in 2 of 40 samples** (run C11: -7.38 and 8.06 uA against +-7 uA; run C9:
+  -3.75 to 4.35 uA). The comparator's six new devices changed the netlist's device order and so
+  every sample's draw. The same 40 samples with the comparator held on give the same values (run
+  off_on, made like rs_on), so the spread is that of the CDUs and OTAs. Not mended: the row is on
+  the pending list.
+
 ## node DC servos
 
 - **The servo presets let go during the hold** (phase bench at tt). An nfet alone cannot pass vz
