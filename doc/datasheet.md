@@ -303,9 +303,10 @@ Figure 3: `doc/plots/fcode.png` (made by `make datasheet-plots RUN=C11` from mod
 run C11).
 
 model/fcode.csv is written by `make fcode` (commit 1250d83, whose circuits are those of run C11),
-which runs the model bench at every corner. The cocotb bench of the logic reads it. The largest step is always the first, from code 0 to 1 (one
-unit on the base of 56). With the planted fault dac_bit6_half (bit 6 with 32 units) the step from
-code 63 to 64 is 22 % at tt, and the sign-off catches it on code_step.
+which runs the model bench at every corner. The cocotb bench of the logic reads it. The largest step
+is always the first, from code 0 to 1 (one unit on the base of 56). With the planted fault
+dac_bit6_half (bit 6 with 32 units) the step from code 63 to 64 is 22 % at tt, and the sign-off
+catches it on code_step.
 
 `make spectrum` runs the same equations in the time domain over 4096 cycles at tt and code 70,
 each OTA output as its measured DC transfer and the amplitude loop as a slow
