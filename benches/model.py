@@ -44,13 +44,6 @@ class BenchError(Exception):
     """A run or an extraction that cannot give its figures; the message names the cause."""
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set: run it through 'signoff sim' or 'signoff run'")
-    return value
-
-
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -59,8 +52,8 @@ def block_head(title):
     """Kit, netlist and the real bias cell, fed as the harness feeds the top (10 uA behind 10 MOhm)."""
     return [
         f"* {title}",
-        f".include {env('SIGNOFF_HEADER')}",
-        f".include {env('SIGNOFF_NETLIST')}",
+        f".include {trim.env('SIGNOFF_HEADER')}",
+        f".include {trim.env('SIGNOFF_NETLIST')}",
         "vs vdd 0 {vdd}",
         "vrefb vrefb 0 {vdd}",
         "irefb vrefb irefb {10u - (vdd - 0.7) / 10Meg}",
@@ -130,8 +123,8 @@ def caps_deck():
     """Admittance matrix of the capacitor array, one node driven at a time."""
     lines = [
         "* capacitor array admittance",
-        f".include {env('SIGNOFF_HEADER')}",
-        f".include {env('SIGNOFF_NETLIST')}",
+        f".include {trim.env('SIGNOFF_HEADER')}",
+        f".include {trim.env('SIGNOFF_NETLIST')}",
         f"v1 c1 0 dc {CAPS_DC_V} ac 1",
         f"v2 c2 0 dc {CAPS_DC_V} ac 0",
         "xc c1 c2 0 caps",
@@ -208,10 +201,7 @@ def transistor_deck():
 def run(folder, name, text):
     deck = folder / DECK.format(name)
     deck.write_text(text)
-    try:
-        return trim.ngspice(deck)
-    except trim.TrimError as error:
-        raise BenchError(str(error)) from None
+    return trim.ngspice(deck)
 
 
 # ----------------------------------------------------------------------------
@@ -238,13 +228,6 @@ def pairs(values):
     """Complex values as nested [real, imaginary] lists for JSON."""
     array = np.asarray(values)
     return np.stack([array.real, array.imag], axis=-1).tolist()
-
-
-def printed(text, name):
-    try:
-        return trim.value(text, name)
-    except trim.TrimError as error:
-        raise BenchError(str(error)) from None
 
 
 def ota_parameters(folder):
@@ -315,9 +298,9 @@ def loads_parameters(folder):
 def dac_parameters(text):
     out = {"base_a": {}, "bit_a": {}}
     for copy in ("it2", "it3"):
-        base = printed(text, f"{copy}_base")
+        base = trim.value(text, f"{copy}_base")
         out["base_a"][copy] = base
-        out["bit_a"][copy] = [printed(text, f"{copy}_bit{bit}") - base for bit in range(8)]
+        out["bit_a"][copy] = [trim.value(text, f"{copy}_bit{bit}") - base for bit in range(8)]
         if base <= 0 or min(out["bit_a"][copy]) <= 0:
             raise BenchError(f"{copy}: a base or bit current is not positive")
     return out
@@ -365,10 +348,7 @@ def transistors(folder):
     (folder / "tran.wave.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"transistor run at code {CODE}: {done.stderr.strip()}")
-    try:
-        return trim.figures_of(done.stdout)
-    except trim.TrimError as error:
-        raise BenchError(str(error)) from None
+    return trim.figures_of(done.stdout)
 
 
 def write_fcode(path, solutions):
@@ -378,14 +358,14 @@ def write_fcode(path, solutions):
 
 def main():
     try:
-        folder = Path(env("SIGNOFF_DIR"))
-        vdd = float(env("SIGNOFF_VDD"))
+        folder = Path(trim.env("SIGNOFF_DIR"))
+        vdd = float(trim.env("SIGNOFF_VDD"))
         with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
             tran = pool.submit(transistors, folder)
             ota = pool.submit(ota_and_dac, folder, vdd)
             rest = pool.submit(passives, folder, vdd)
             (ota_data, dac_data), (frequency, cdu_data, caps_data, loads_data) = ota.result(), rest.result()
-            parameters = {"corner": env("SIGNOFF_CORNER"), "frequency_hz": frequency.tolist(), "ota": ota_data,
+            parameters = {"corner": trim.env("SIGNOFF_CORNER"), "frequency_hz": frequency.tolist(), "ota": ota_data,
                           "cdu": cdu_data, "caps": caps_data, "loads": loads_data, "wires_f": wire_loads(),
                           "dac": dac_data}
             path = folder / "parameters.json"
@@ -395,7 +375,7 @@ def main():
             write_fcode(folder / "fcode.csv", solutions)
             figures = oscillator.figures(solutions, CODE)
             measured = tran.result()
-    except (BenchError, oscillator.ModelError) as error:
+    except (BenchError, trim.TrimError, oscillator.ModelError) as error:
         sys.exit(f"model.py: {error}")
 
     # ---- Figures of the model and the transistor run ----
