@@ -9,26 +9,39 @@ BUILD   := build
 JOBS    ?= 2
 SAMPLES ?= 8
 
-.PHONY: all sim trim trim-mismatch crossings bench fcode spectrum noise test pytest lint rtl-test flow signoff plots datasheet-plots layout layout-png clean
+# The Python packages live in build/venv, first on PATH, so the benches' post scripts, which
+# call python3, find them as well. The host's python3 is taken before PATH changes.
+VENV        := $(BUILD)/venv
+HOST_PYTHON := $(shell command -v python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv sim trim trim-mismatch crossings bench fcode spectrum noise test pytest lint rtl-test flow signoff plots datasheet-plots layout layout-png clean
 
 all: test
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ---- Simulations ----
 
 # Oscillator from enable at the nominal code 70 (the phase bench without mismatch), and its plot
-sim:
+sim: layout venv
 	signoff sim $(CONFIG) phase --corner tt --samples 0 -j 1 --out $(BUILD)/sim
 	$(PYTHON) tools/plots.py $(BUILD)/sim/spec/phase/tt/phase.txt --out $(BUILD)/sim \
 	    --run "make sim: phase bench at tt, code 70"
 
 # Power-up with the trim search, at one corner
-trim:
+trim: layout venv
 	LAHQO_JOBS=3 signoff sim $(CONFIG) trim --corner $(CORNER) -j 3 --out $(BUILD)/trim
 
 # Trim over the first SAMPLES fixed-seed mismatch samples at tt. The configuration adds one
 # sampled row on the trimmed frequency and lives in build/, because CI signs off every
 # configuration in signoff/.
-trim-mismatch:
+trim-mismatch: layout venv
 	mkdir -p $(BUILD)/trim-mismatch
 	printf '%s\n' 'include = "$(CONFIG)"' '' '[[spec]]' 'name = "f_trim_mismatch"' \
 	    'figure = "trim.f_mhz"' 'min = 4.925' 'max = 5.075' 'unit = "MHz"' 'samples = $(SAMPLES)' \
@@ -50,29 +63,29 @@ trim-mismatch:
 	cat $(BUILD)/trim-mismatch/summary.md
 
 # Each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md
-crossings:
+crossings: layout venv
 	JOBS=$(JOBS) $(PYTHON) tools/crossings.py
 
 # One bench at one corner while designing: make bench BENCH=cdta CORNER=ss_cold
-bench:
+bench: layout venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS) --out $(BUILD)/$(BENCH)
 
 # ---- Model (outside CI) ----
 
 # The model bench at every corner, one after the other; model/fcode.csv from their tables
-fcode: layout
+fcode: layout venv
 	for corner in tt ss_cold ss_hot ff_cold; do \
 	    signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 --out $(BUILD)/fcode/$$corner || exit 1; \
 	done
 	$(PYTHON) tools/fcode.py $(BUILD)/fcode --out model/fcode.csv
 
 # Long io1 spectrum of the model's nonlinear equations, on the block runs of the model bench at tt
-spectrum: layout
+spectrum: layout venv
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(BUILD)/spectrum
 	$(PYTHON) model/spectrum.py $(BUILD)/spectrum/spec/model/tt/parameters.json --out doc/plots/model_spectrum_tt.png
 
 # Close-in amplitude noise of io1, an estimate from .noise of the blocks at tt
-noise: layout
+noise: layout venv
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(BUILD)/noise
 	SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/noise/spice $(PYTHON) model/noise.py $(BUILD)/noise/spec/model/tt
 
@@ -80,7 +93,7 @@ noise: layout
 
 test: pytest rtl-test signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # The logic after proc must hold no latch and pass Yosys's checks
@@ -89,7 +102,7 @@ lint:
 	yosys -q -p 'read_slang $(RTL) --top lahqo_ctrl; hierarchy -check -top lahqo_ctrl; proc; check -assert' \
 	    -p 'select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$sr'
 
-rtl-test: lint
+rtl-test: lint venv
 	mkdir -p $(BUILD)/rtl
 	SIGNOFF_DIR=$(BUILD)/rtl $(PYTHON) benches/logic.py | tee $(BUILD)/rtl/logic.log
 	grep -q '^failures = 0$$' $(BUILD)/rtl/logic.log
@@ -98,12 +111,12 @@ rtl-test: lint
 # The logic through the stock OpenROAD flow (the flow bench), and a picture of its routing in doc/
 FLOW_GDS := $(BUILD)/flow/results/sky130hd/logic/base/6_final.gds
 
-flow:
+flow: venv
 	SIGNOFF_DIR=$(BUILD)/flow $(PYTHON) benches/flow.py
 	$(LAYOUT_PYTHON) tools/layout_png.py --gds $(FLOW_GDS) --png doc/flow_routed.png --routing --width 640 --height 640
 
 # Every configuration in signoff/ but the locked limits it includes, each to its verdict
-signoff: layout
+signoff: layout venv
 	status=0; for config in $$(ls signoff/*.toml | grep -v "\.limits\.toml$$"); do signoff run $$config || status=1; done; exit $$status
 
 # Drawn cells: each script writes build/layout/CELL.gds (never committed)
@@ -117,17 +130,17 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > $(BUILD)/layout/$*.log 2>&1
 	test -s $@
 
-plots:
+plots: venv
 	$(PYTHON) tools/plots.py $(BUILD)/trim/spec/trim/tt
 
-# Pictures of the drawn cells in doc/, with KLayout's Python module
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # Datasheet plots from a finished sign-off run, named in their titles: make datasheet-plots RUN=C11
 SIGNOFF_RUN ?= $(BUILD)/signoff/lahqo
-datasheet-plots:
+datasheet-plots: venv
 	$(PYTHON) tools/plots.py $(SIGNOFF_RUN)/spec/trim/tt --out doc/plots --run "run $(RUN)"
 	$(PYTHON) tools/datasheet_plots.py $(SIGNOFF_RUN) --name "run $(RUN)"
 
+# Pictures of the drawn cells in doc/, with KLayout's Python module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-png: layout
 	$(LAYOUT_PYTHON) tools/layout_png.py ota cdu caps
 

@@ -1,8 +1,6 @@
 * ----------------------------------------------------------------------------
 * bias_loads.sp  bias cell xb with the IP's loads on its outputs
 * ----------------------------------------------------------------------------
-* The including deck sets vdd, drives iref and en, and runs the analysis.
-
 xb iref en rdy vcm vz vzh vzk vbn vbnc vbp vbpc iamp idac vdd 0 bias
 * bus loads of the IP: gate area summed from cells/cdu.sp, ota.sp (cdta x3), dac.sp, ampl.sp, zcd.sp
 * at 8.5 fF/um2: vbn 257 um2, vbnc 342, vbp 1076, vbpc 154, vz 48 (OTA ref gates), vcm 40

@@ -30,7 +30,7 @@ The IP contains these blocks.
           xa --------+-------> p2 ---+       xc -> p3 [CDTA3] z3 --- node 2 -- C2
                   node 1 -- C1              xe, xf -> io2, io4   xe, xf -> io3, io1
       CDTA1 xb -> [zcd] -> osc -> [lahqo_ctrl: trim_search] -> d0..d7, osc_en, en
-      until rdy: node 1 held at vzk (= vz + 30 mV, the kick), node 2 at vz, tails open
+      until rdy: node 1 held at vzk (above vz, the kick), node 2 at vz, tails open
 
 The analog cells are hand-written SPICE on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1
 (cells/): `cdu.sp`, `ota.sp` (`cdta.sp` joins them), `caps.sp`, `dac.sp`, `ampl.sp`, `zcd.sp`,
@@ -62,8 +62,8 @@ Every analog cell also takes the bias bus below and vdd, vss.
 | vbp | gate of the PMOS unit (W = 4, L = 2 um at 2.5 uA) | every PMOS current source |
 | vbpc | its wide-swing cascode gate (W = 4, L = 0.5 um) | compliance to about vdd - 0.3 V |
 | vcm | vdd / 2, buffered | current inputs, outputs, detector and comparator inputs |
-| vz | z-node and OTA reference, 1.149 V at tt (1.095 to 1.208 V over the corners) | OTA ref inputs, servos |
-| vzh, vzk | vz buffered, and vz + 20 to 30 mV | node 2 and node 1 hold levels (the start kick) |
+| vz | z-node and OTA reference, 1.149 V at tt (1.095 to 1.209 V over the corners, bias bench, run C11) | OTA ref inputs, servos |
+| vzh, vzk | vz buffered, and vz + 14 to 25 mV (bias bench, run C11) | node 2 and node 1 hold levels (the start kick) |
 
 ## 2. Pins
 
@@ -332,7 +332,8 @@ straight tracks. `make layout` writes their GDS to build/layout (never committed
 its own sign-off configuration (signoff/ota.toml, cdu.toml, caps.toml) in which drc, lvs and pex
 must pass, and every oscillator bench simulates the three extracted (capacitance only).
 
-The drawn cells have these sizes (bounding boxes of the GDS of this commit's scripts).
+The drawn cells have these sizes (bounding boxes of the GDS that `make layout` builds from the
+scripts of commit 1ce2d9f, read with KLayout's Python module).
 
 | cell | matching | size (um) | area (um2) | count in the IP |
 |---|---|---|---|---|
@@ -384,9 +385,9 @@ The IP departs from the published oscillator in these ways.
   |io1/io2| = sqrt(gm3 C1 / (gm2 C2)); the paper's sqrt(gm2 C1 / (gm3 C2)) is the same ratio with
   gm2 and gm3 exchanged. Here gm2 = gm3 and C1 = C2, so the ratio is one by construction.
 - 20 uA outputs through x2 output copies; the internal loop currents are 10 uA peak.
-- A held, self-timed start: until rdy, node 1 is held at VZ + 30 mV and node 2 at VZ, and the
-  three OTA tails are open; rdy releases them with the amplitude loop's integrator. Slow DC
-  servos hold both loop nodes at VZ against the offsets of the CDUs and OTAs.
+- A held, self-timed start: until rdy, node 1 is held at vzk, just above VZ (the kick), and node 2
+  at VZ, and the three OTA tails are open; rdy releases them with the amplitude loop's integrator.
+  Slow DC servos hold both loop nodes at VZ against the offsets of the CDUs and OTAs.
 - Node 2 is fed through CDTA3's p input by CDTA2's inverting output (the paper feeds n3 from a
   non-inverting output), because the p to z path has no mirror and so less lag in the unshared
   io1 path.
@@ -448,6 +449,7 @@ misses are not mended yet. The bias cell, DAC, amplitude loop, comparator and se
 drawn, and the core and the top are not assembled, so the IP's area and the extracted figures of
 those blocks are not known yet.
 
-The plan's block budgets (its section 4) are targets, not limits. One CDTA draws 258 uA against
-255 uA and the amplitude loop 75 uA against 65 uA (block benches of the first release's sign-off
-run), and the whole oscillator 1157 uA against 1050 uA at tt (run C11), within the 1.2 mA limit.
+The block budgets of the lahqo architecture (section 4) are targets, not limits. One CDTA draws 258
+uA against 255 uA and the amplitude loop 75 uA against 65 uA (block benches of run R3, the first
+release's sign-off run on commit 7d9fdbc), and the whole oscillator 1157 uA against 1050 uA at tt
+(run C11), within the 1.2 mA limit.
