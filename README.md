@@ -68,7 +68,7 @@ The project needs ngspice 45, Icarus Verilog, yosys, OpenROAD with its flow scri
 `signoff` judges the rows of the specification and the project's own rows from the benches. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list, `signoff/pending`, which CI prints. `.ci/run` took
-39.2 minutes on 8 cores in run C12 (a clean clone of commit 397233b with an empty HOME), which
+36.4 minutes on 8 cores in run C13 (a clean clone of commit 206472f with an empty HOME), which
 ended SIGNOFF OPEN for the oscillator and SIGNOFF PASS for the three drawn cells.
 
 ## 4. Control logic

@@ -422,11 +422,13 @@ met, and the oscillator's configuration ended SIGNOFF FAIL on offset_node2 alone
 on the pending list (section 12). Run C12, a clean clone of commit 397233b with that row on the
 pending list (the later commits change documents and the wording of pending reasons only), ended
 SIGNOFF OPEN (every failing row on the pending list) and the caps, cdu and ota configurations
-SIGNOFF PASS, in 39.2 minutes. `.ci/run` took 38.9 minutes on 8 cores in run C11, most of it in the
-trim bench's four search decks of 111 us each and the 40 mismatch runs of the phase bench. The trim
-bench at one corner alone takes 14.6 minutes at tt (commit fd46269) and 17.6 minutes at ss_hot
-(commit e43c973) on three threads (`make trim`, with other runs on the machine). Under the full load
-of a sign-off run one trim corner takes 22.4 (tt) to 27.5 minutes (ff_cold) in run C12.
+SIGNOFF PASS, in 39.2 minutes. Run C13, a clean clone of commit 206472f (the Makefile's own venv,
+the model bench's helpers shared with the trim bench), ended the same way in 36.4 minutes. `.ci/run`
+took 38.9 minutes on 8 cores in run C11, most of it in the trim bench's four search decks of 111 us
+each and the 40 mismatch runs of the phase bench. The trim bench at one corner alone takes 14.6
+minutes at tt (commit fd46269) and 17.6 minutes at ss_hot (commit e43c973) on three threads (`make
+trim`, with other runs on the machine). Under the full load of a sign-off run one trim corner takes
+22.4 (tt) to 27.5 minutes (ff_cold) in run C12.
 
 ## 12. Open items
 
