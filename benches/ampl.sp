@@ -35,12 +35,12 @@ vtail itail1 0 0.35
 
 * ---- envelope model ----
 * la = ln(A / 1 uA) obeys d(la)/dt = (delta - deq) w0 / 2, with delta read from the cell's tail 1,
-* from the 4 uA kick, held until rdy in mode 0. Mode 1 is open loop with the amplitude set by aol:
+* from the 2 uA kick, held until rdy in mode 0. Mode 1 is open loop with the amplitude set by aol:
 * 10 uA, then 12 uA from 5 us (delta_min, the inputs still regulated), then 0 from 34 us (delta_max).
 brun run 0 v = v(rdy)/{vdd}*(1-v(mode))
 bdl dl 0 v = -i(vtail)/{it} - 1
 bla 0 la i = 1n*v(run)*(v(dl)-{deq})*{w0}/2
-cla la 0 1n ic=1.386294
+cla la 0 1n ic=0.693147
 * open-loop amplitude (uA), mode 1
 vaol aol 0 pwl(0 0 0.5u 0 0.6u 10 5u 10 5.1u 12 34u 12 34.1u 0)
 bamp amp 0 v = (1-v(mode))*exp(min(v(la),3.5)) + v(mode)*v(aol)

@@ -126,12 +126,16 @@ xbzw vz bzg bzs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * OTA as HD2 of -28 dBc on io1 (doc/failures.md). On the first release's two-stage follower,
 * whose output was inductive, it resonated (doc/failures.md); on az it is the dominant pole.
 xazd vss vz vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=16 mult=16
-* --- ak buffer: as az, input device 1.8x wider: vzk = vz + ~30 mV (the start kick); its load is
-*     node 1 (4.6 pF, near-zero DC: gm1 and gm2 kick currents cancel) until rel, and xakcc after ---
+* --- ak buffer: as az, input device 1.35x wider: vzk = vz + 6 to 15 mV (the start kick); its load
+*     is node 1 (4.6 pF, near-zero DC: gm1 and gm2 kick currents cancel) until rel, and xakcc after.
+*     The kick sets the amplitude at the release, where delta still sits at its preset, so that
+*     amplitude must stay well below the set one where it is largest: code 128 with fast devices
+*     at 1.9 V and 85 C (the kick rises with temperature, the amplitude with Gm). There 1.35x
+*     leaves a factor of about 1.7 in kick before the start overshoots 10 % (doc/failures.md). ---
 xakg akta bstb akt0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while vbp is not up (vzi not valid): the output is not pulled toward a false vzi
 xakt akt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ tail 4 x unit 10 uA: loop gain above one with node 1 held and the tails closed
 xaka vzk vzk akta vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20 mult=20  $ pair, feedback side, drain at the output; 20 short units: gm near weak inversion at the hold tail
-xakb akda vz akta vss sky130_fd_pr__nfet_01v8 w=14.4 l=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 m=20 mult=20  $ pair, input side 1.8x wider: the kick; as xaka
+xakb akda vz akta vss sky130_fd_pr__nfet_01v8 w=10.8 l=1 ad=3.132 as=3.132 pd=22.18 ps=22.18 m=20 mult=20  $ pair, input side 1.35x wider: the kick; as xaka
 xakla akda akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12 mult=12  $ mirror diode 5 uA; wide and short: at the hold tail's 95 uA it leaves the pair 0.16 V of V_DS at ss_cold
 xaklb vzk akda vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12 mult=12  $ mirror output, drives vzk; as xakla
 xakcc vzk vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -202,7 +206,7 @@ xcdc vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.5
 * --- rdy, self-timed. Eight checks, all high before rdy may rise:
 *     c       a replica tail unit (vbn, vbnc) mirrored against 80 % of a unit taken straight from
 *             the bench reference (always valid): the tail mirrors carry about 90 %;
-*     okz/oyz vz within vzi +-56 mV, okk/oyk vzk within vzi + 30 mV +-56 mV, okh vzh > vzi - 56 mV,
+*     okz/oyz vz within vzi +-56 mV, okk/oyk vzk within vzi + 15 mV +-56 mV, okh vzh > vzi - 56 mV,
 *             okc vcm > vr - 51 mV (vzh and vcm rise from below, so one side suffices);
 *     okv     the check pairs have their headroom (vdd above 1.58 to 1.62 V);
 *     then a timer (a unit current into xtc, ~0.1 us).
@@ -250,11 +254,11 @@ xqzl2 qza qzb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xqzpu qza arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qza high (check failed) once disarmed (arms: slow, no kick into vzi)
 xqzi1 okz qza vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter: okz high when qza is low
 xqzi2 okz qza vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
-* okk: vzk against vzi, high once vzk > vzi + 30 mV - ~56 mV (the ak pair's 1 : 1.8, then 3 : 1)
+* okk: vzk against vzi, high once vzk > vzi + 15 mV - ~56 mV (the ak pair's 1 : 1.35, then 3 : 1)
 xqkt qkt vbn qkk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ tail 5 uA, as the ak pair's
 xqkk qkk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
 xqka qka vzk qkt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3  $ vzk side, 3 units (xaka is one): window about 56 mV at tt
-xqkb qkb vzi qkt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ vzi side, as xakb
+xqkb qkb vzi qkt vss sky130_fd_pr__nfet_01v8 w=5.4 l=1 ad=1.566 as=1.566 pd=11.38 ps=11.38  $ vzi side, as xakb
 xqkl1 qkb qkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode
 xqkl2 qka qkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
 xqkpu qka arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qka high (check failed) once disarmed (arms: slow, no kick into vzi)
@@ -270,7 +274,7 @@ xqcl2 qca qcb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xqcpu qca arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qca high (check failed) once disarmed (arms: slow, no kick into vzi)
 xqci1 okc qca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
 xqci2 okc qca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverter
-* oyz: vz < vzi + ~56 mV; oyk: vzk < vzi + 30 mV + ~56 mV. With okz, okk a window.
+* oyz: vz < vzi + ~56 mV; oyk: vzk < vzi + 15 mV + ~56 mV. With okz, okk a window.
 xqyt qyt vbn qyk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ tail 5 uA
 xqyk qyk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
 xqya qya vz qyt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vz side, as xaza
@@ -283,7 +287,7 @@ xqyi2 oyz qyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xqxt qxt vbn qxk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ tail 5 uA
 xqxk qxk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off)
 xqxa qxa vzk qxt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vzk side, as xaka
-xqxb qxb vzi qxt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=3 mult=3  $ vzi side, 3 units (xakb is one)
+xqxb qxb vzi qxt vss sky130_fd_pr__nfet_01v8 w=5.4 l=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 m=3 mult=3  $ vzi side, 3 units (xakb is one)
 xqxl1 qxa qxa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the vzk side
 xqxl2 qxb qxa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output
 xqxpu qxb arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qxb high once disarmed (arms)
@@ -303,12 +307,13 @@ xqhi2 okh qha vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * okv: headroom of the check pairs. On a low supply a pair's diode side runs out of V_DS and a check
 * above can pass falsely (okz passed with vz 100 mV low below vdd = 1.52 to 1.56 V). This pair has both
 * gates at vzi and a 2x mirror, so qv is high only while its diode side conducts, and it fails rather
-* than passes when starved. Its diode side carries what the okk pair's vzi side carries with vzk low
-* (5 uA in a W = 7.2 device, the highest source), so okv fails before any check is fooled.
+* than passes when starved. Its diode side carries what the okk pair's vzi side carries with vzk low,
+* 5 uA, in a wider device (W = 7.2 against 5.4, so a higher source), so okv fails before any check
+* is fooled.
 xqvt qvt vbn qvk vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ tail 10 uA: 5 uA on each side
 xqvk qvk arms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch (arms: slow off, no kick into vzi)
-xqva qva vzi qvt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ diode side, as xqkb
-xqvb qv vzi qvt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ output side, as xqkb
+xqva qva vzi qvt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ diode side, wider than xqkb
+xqvb qv vzi qvt vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ output side, as xqva
 xqvl1 qva qva vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode, as xqkl1
 xqvl2 qv qva vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2  $ mirror output x2: qv high with a 2 : 1 margin while the diode side conducts
 xqvpu qv arms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds qv high once disarmed (the other checks fail then); a pull-down drew 83 uA through the pair and mirror

@@ -1,10 +1,10 @@
 * --------------------------------------------------------------------------------------------
 * lahqo.sp: oscillator top
 * --------------------------------------------------------------------------------------------
-* Start sequence: until rdy, node 1 is held at vzk (VZ + 30 mV, the kick), node 2 at vzh and the
-* three tails are open; rel frees the nodes and the amplitude loop about 0.5 us after rdy. Tails
-* closed while the nodes were held made vz latch at 1.67 V, and tails closed at the release kicked
-* io1 to 17 uA and a 12 % overshoot (doc/failures.md).
+* Start sequence: until rdy, node 1 is held at vzk (VZ + 6 to 15 mV, the kick), node 2 at vzh and
+* the three tails are open; rel frees the nodes and the amplitude loop about 0.5 us after rdy.
+* Tails closed while the nodes were held made vz latch at 1.67 V, and tails closed at the release
+* kicked io1 to 17 uA and a 12 % overshoot (doc/failures.md).
 
 .include core.sp
 .include bias.sp
@@ -27,9 +27,12 @@ xin rdyb rdy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xip rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * Tail switches, closed by rdy: W = 20 um at minimum L drops about 3 mV at the code-255 tail
 * (81 uA, V_GS about 1.4 V at ss_cold), against the tail's 50 mV headroom margin (R1). Their gate
-* rdyt rises slowly (a weak W = 0.42 L = 20 um pull-up on about 0.1 pF: some 100 ns), so the tails
-* ramp in: closed at once, the open copies' collapsed outputs pulled the tail nodes down and the
-* OTAs put a 79 uA spike on io1 at the release (doc/failures.md). rdyt falls at once with rdy.
+* rdyt rises slowly (a weak W = 0.42 L = 20 um pull-up on the switch gates and the 0.34 pF gate
+* capacitor xtc), so the tails ramp in. The open tail nodes float near 0.8 V and the sinks' outputs
+* near 0 V, so a switch passes the whole tail within about 0.2 V of its gate, which takes about
+* 180 ns at ss_hot (40 ns without xtc). A faster ramp put spikes of up to 30 uA on io1 and io2
+* before the release, which set t90 by themselves. rdyt stands at 1.17 to 1.35 V at rel over the
+* corners, and falls at once with rdy.
 * (two L = 10 um in series: the kit's W = 0.42 L = 20 um bin has a negative Pclm at ss)
 xtu rdyt rdyb tum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtv tum rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -69,10 +72,10 @@ xnrq acq late nrm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3
 * device alone is strongly on. W = 2 + 4 um: a few kOhm at tt, which also isolates the vz and vzk
 * followers from the 4.6 pF loop capacitors (with W = 4 + 16 um the vzk follower oscillated in
 * some mismatch samples and rdy never rose: doc/failures.md). The holds carry only offsets while
-* the tails are open, and about 4 uA (15 to 20 mV) in the 0.5 us between rdy and rel. Minimum L
-* keeps the channel charge (under 1 fC) negligible against the kick (30 mV x 4.6 pF = 138 fC).
-* Node 2's hold carries the kick: once the tails ramp in, OTA2 turns node 1's +30 mV into some
-* 8 uA that CDU3 puts on node 2. At ss_cold, where both halves are near threshold, W = 2 + 4 um
+* the tails are open, and a few uA in the 0.5 us between rdy and rel. Minimum L keeps the channel
+* charge (under 1 fC) small against the kick (6 mV x 4.6 pF = 28 fC at the least).
+* Node 2's hold carries the kick: once the tails ramp in, OTA2 turns node 1's kick into a few uA
+* that CDU3 puts on node 2. At ss_cold, where both halves are near threshold, W = 2 + 4 um
 * let node 2 sag 250 mV below vzh and it was still 70 mV low at rel: a 26 uA spike on io1 at the
 * release (doc/failures.md). W = 6 + 12 um holds it within 20 mV of vzh at the release.
 xh1n node1 relb vzk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -89,6 +92,21 @@ xh2p node2 rel vzh vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24
 * record: 1 of 10 mismatch samples settled there, 4 of the same 10 at ltail = 12 and wcap = 40.
 xsva node2 vz sv1 rel relb acq vz vbn vdd vss servo ltail=12 wcap=32 ntail=5
 xsvb vz node1 sv3 rel relb acq vz vbn vdd vss servo ltail=12 wcap=40 ntail=3
+
+* ---- start state ----
+* Placed last, so that every device above keeps its mismatch draw and the mismatch runs compare
+* the same samples as before.
+* rdyt's ramp capacitor
+xtc vss rdyt vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vz, vzh and vzk to vss while en is low, as the bias cell does with vcm, so that a re-enable starts
+* from the power-up state. Left charged through a 3 us disable, vz's 41 pF came up 35 to 47 mV
+* above vzi at the next rdy, node 2 was held that far off vz as the tails closed, and the second
+* start differed from the first (reenable bench).
+xen1 enl en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xen2 enl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xzpd vz enl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 41 pF in about 0.1 us
+xhpd vzh enl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vzh, and node 2 through its hold
+xkpd vzk enl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vzk, and node 1 through its hold
 
 * ---- wire loads ----
 * Between the blocks, until the top is drawn: route length estimates at 0.1 fF/um

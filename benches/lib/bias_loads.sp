@@ -12,7 +12,7 @@ cz vz 0 0.41p
 ccm vcm 0 0.34p
 * the holds of cells/lahqo.sp onto node 1 and node 2, 4.6 pF each (C1, C2 and the z-node devices),
 * with its own rdy inverter and rel delay (from its own supply). The holds carry only offsets until
-* rdy closes the tails; between rdy and rel CDU3 draws gm2 x kick, about 4 uA, out of node 2.
+* rdy closes the tails; between rdy and rel CDU3 draws gm2 x kick, about 2 uA, out of node 2.
 vs4 vdd4 0 {vdd}
 xin rdyb rdy 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xip rdyb rdy vdd4 vdd4 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -31,7 +31,7 @@ xh2n node2 relb vzh 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xh2p node2 rel vzh vdd4 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cn1 node1 0 4.6p
 cn2 node2 0 4.6p
-bn2 node2 0 i = 4u*(v(rdy)/{vdd})*(1 - v(rel)/{vdd})
+bn2 node2 0 i = 2u*(v(rdy)/{vdd})*(1 - v(rel)/{vdd})
 * iamp into a PMOS diode near vdd - 1.1 V, idac into the DAC's PMOS diode near vdd - 1.2 V
 viamp viam 0 {vdd-1.1}
 vmia viam iamp 0

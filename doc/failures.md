@@ -532,6 +532,34 @@ block. Figures name the bench that showed them.
   W = 4 + 16 um for a stiffer hold, which took away the few kOhm that isolate the followers from the
   4.6 pF loop capacitors. Fix: back to W = 2 + 4 um; sample 3 then reaches rdy at 3.0 us.
 
+- **The first start after reset overshot 12.0 % at ff, 1.9 V, 85 C** (start bench, code 128, low
+  passives). lahqo_ctrl resets the code to 128 and holds it for the 14 us before the search, and
+  no bench had started the IP at that code. At that crossing vzk stood 30.4 mV above vz, node 1
+  was 18.9 mV above it and node 2 20.2 mV below it at the release, so the oscillation was let go
+  at about half the set amplitude with delta at its preset, grew for three cycles to 22.4 uA,
+  collapsed to 9.7 uA as the loop caught it and regrew by 12 us. The kick rises with temperature
+  and the amplitude it releases with Gm, which is high at code 128 with fast devices; the four
+  corners at code 128 and the trimmed codes overshot 3 % at most. Fix: the kick pair 1.35x in
+  place of 1.8x (vzk - vz 4.9 to 11.6 mV over the corners in the bias bench), with the okk and oyk
+  check pairs recentred. At the crossing, code 128 overshot 12.0, 9.4, 5.0 and 0.3 % with pairs of
+  1.8x, 1.65x, 1.5x and 1.35x (scratch runs base_ffhot, r165, r150 and kh, copies of the start
+  deck at 4 ns), and 1.2x kept the cold corners' trimmed starts within 1.2 %.
+
+- **With the smaller kick the re-enable bench missed at ss_cold, ss_hot and ff_cold** (reenable
+  bench, code 70, scratch runs reA to reG). At ss_hot the power-up start's t90 of 1.08 us was a
+  spike of 18.1 uA as the tails closed, before the release, while the second start's spike reached
+  5.5 uA, so its t90 was the envelope's 9.1 us (dt90 8.0 us). The power-up start at ff_cold
+  overshot 4.3 % against 0.6 % for the second. Two causes. As the tail switches closed, the open
+  tail nodes (near 0.8 V) fell onto the sinks' outputs (near 0 V) within some 40 ns, and the OTAs
+  put 15 to 30 uA on io1 and io2. And a re-enable did not start from the power-up state: vz's 41
+  pF kept its charge through the 3 us disable, came up 35 to 47 mV above vzi at the next rdy, and
+  node 2 was held that far off vz as the tails closed. With the old 30 mV kick the seed had hidden
+  both. Fix: a 0.34 pF gate capacitor on the switches' gate rdyt (spikes 6 to 8 uA, so t90 is the
+  envelope's at every corner: 9.1 to 9.4 us at ss_hot, against 1.08 us before), and vz, vzh and
+  vzk pulled to vss while en is low, as vcm already was. The two starts then agree within 0.02 us
+  and 0.03 points at every corner. The rdyt capacitor alone left ss_cold at -0.61 us, where the
+  envelope crosses 18 uA in a plateau, and ff_cold at -3.7 points.
+
 ## mismatch (phase bench, 40 samples at tt) - open
 
 Seen in the first sign-off run and in single samples run again with the hold gates back at
