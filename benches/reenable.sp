@@ -1,7 +1,8 @@
 * lahqo re-enable bench (design review R5): enable at 1 us, disable at 37 us, enable again at
 * 40 us; the second start must match the first. The post (benches/reenable_post.py, on
 * tools/wave.py) prints t90 and overshoot of both starts and their differences.
-* Time step at most 8 ns: t90 and overshoot are envelope figures, and both starts share it.
+* Time step at most 4 ns, as the trim and start benches: at 8 ns the sampled cycle peaks beat
+* with the time grid by up to +-1.1 % at ss_hot, and the second start's settled window fell short.
 .param vdd=1.8
 .param ten=1u toff=37u ton2=40u
 .param code=70
@@ -10,7 +11,7 @@
 .include lib/harness.sp
 .include lib/code.sp
 .save i(vio1)
-.tran 1n 76u 0 8n
+.tran 1n 76u 0 4n
 .control
 set wr_singlescale
 set wr_vecnames
