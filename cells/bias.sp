@@ -213,7 +213,8 @@ xcdc vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.5
 *     Each window is the n Ut ln 3 of a pair with three units on one side and one on the other.
 *     Every window is at least 6 sigma of the offset it sees (the follower's and the check pair's
 *     own), from 40 mismatch samples at tt: follower offsets vz -3.6 +-2.7 mV, vzk 25.8 +-1.7 mV
-*     against vzi, vcm -0.6 +-4.4 mV against vr (benches/bias.sp); check-pair trip points -55.7
+*     against vzi (with a 1.8x kick pair, before the 1.35x one; rdy still rises in every sample,
+*     rdy bench), vcm -0.6 +-4.4 mV against vr (benches/bias.sp); check-pair trip points -55.7
 *     +-3.6 mV (4 um pairs) and -51.1 +-2.5 mV (8 um pairs) in a DC sweep of the pair alone. The
 *     first release's windows were about +-4 mV, and in some samples rdy never rose.
 *     A set-reset latch (reset by en low or by the supply detector, at once) holds rdy; rdy disarms

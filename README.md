@@ -17,13 +17,15 @@ is still open.
 ## 1. Status
 
 This is the third release. At every corner the whole oscillator, on transistors with its OTA,
-CDU and capacitor array extracted, trims to 4.987 to 5.007 MHz with THD of -42.7 dBc or better,
-1.27 to 1.34 deg of quadrature error and 19.66 to 20.62 uA on io1, and starts within 6.62 us
-(run C11, the clean-clone run of commit ccc7973 named in the datasheet). The model agrees with
-the transistors within 1.16 %, the logic passes its benches and the stock OpenROAD flow with
-positive slack, and the four planted faults are caught. The mismatch run and the amplitude loop
-are not closed: eight rows of the oscillator's configuration miss or give no value at some corner
-or sample, each listed with its cause in `signoff/pending` and in section 12 of the datasheet.
+CDU and capacitor array extracted, trims to 4.987 to 5.006 MHz with THD of -42.9 dBc or better,
+1.26 to 1.34 deg of quadrature error and 19.66 to 20.62 uA on io1, and starts within 9.25 us
+with 1.75 % overshoot at most. The first start after reset, at code 128, overshoots 0.83 % at
+most over the corners and 0.40 % at ff, 1.9 V, 85 C (run C15, the clean-clone run of commit
+6af08fe named in the datasheet). The model agrees with the transistors within 1.17 %, the logic
+passes its benches and the stock OpenROAD flow with positive slack, and the four planted faults
+are caught. The mismatch run and the amplitude loop are not closed: eight rows of the
+oscillator's configuration miss or give no value at some corner or sample, each listed with its
+cause in `signoff/pending` and in section 12 of the datasheet.
 
 ## 2. Files
 
@@ -68,8 +70,9 @@ The project needs ngspice 45, Icarus Verilog, yosys, OpenROAD with its flow scri
 `signoff` judges the rows of the specification and the project's own rows from the benches. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list, `signoff/pending`, which CI prints. `.ci/run` took
-36.4 minutes on 8 cores in run C13 (a clean clone of commit 206472f with an empty HOME), which
-ended SIGNOFF OPEN for the oscillator and SIGNOFF PASS for the three drawn cells.
+71.6 minutes on 8 cores in run C15 (a clean clone of commit 6af08fe with an empty HOME), over the
+45 minutes that CI may take, and ended SIGNOFF OPEN for the oscillator and SIGNOFF PASS for the
+three drawn cells. Section 11 of the datasheet gives what took the time.
 
 ## 4. Control logic
 

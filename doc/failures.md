@@ -543,7 +543,10 @@ block. Figures name the bench that showed them.
   place of 1.8x (vzk - vz 4.9 to 11.6 mV over the corners in the bias bench), with the okk and oyk
   check pairs recentred. At the crossing, code 128 overshot 12.0, 9.4, 5.0 and 0.3 % with pairs of
   1.8x, 1.65x, 1.5x and 1.35x (scratch runs base_ffhot, r165, r150 and kh, copies of the start
-  deck at 4 ns), and 1.2x kept the cold corners' trimmed starts within 1.2 %.
+  deck at 4 ns), and 1.2x kept the cold corners' trimmed starts within 1.2 %. In run C15 (a clean
+  clone of commit 6af08fe, with the fixes below) code 128 overshoots 0.32, 0.83, 0.05 and 0.36 %
+  at tt, ss_cold, ss_hot and ff_cold and 0.40 % at the crossing, and the trimmed starts 1.75 % at
+  most.
 
 - **With the smaller kick the re-enable bench missed at ss_cold, ss_hot and ff_cold** (reenable
   bench, code 70, scratch runs reA to reG). At ss_hot the power-up start's t90 of 1.08 us was a
@@ -559,6 +562,13 @@ block. Figures name the bench that showed them.
   vzk pulled to vss while en is low, as vcm already was. The two starts then agree within 0.02 us
   and 0.03 points at every corner. The rdyt capacitor alone left ss_cold at -0.61 us, where the
   envelope crosses 18 uA in a plateau, and ff_cold at -3.7 points.
+
+- **The reenable bench's second start at ss_hot gave no settled window** (run C14, a clean clone
+  of commit 119006f). Its cycle peaks, sampled on the 8 ns step, beat with the time grid in a
+  six-cycle pattern from 19.66 to 20.15 uA, wider than the +-1 % band, and starts of 44 us in
+  place of 36 us did not settle either. Fix: the bench's step at most 4 ns, as the trim and start
+  benches. Run C15 then gives dt90 of -0.009 to -0.002 us and dovershoot of 0.000 to 0.28 points
+  at the four corners.
 
 ## mismatch (phase bench, 40 samples at tt) - open
 
