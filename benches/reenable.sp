@@ -1,6 +1,8 @@
-* lahqo re-enable bench (design review R5): enable at 1 us, disable at 37 us, enable again at
-* 40 us; the second start must match the first. The post (benches/reenable_post.py, on
-* tools/wave.py) prints t90 and overshoot of both starts and their differences.
+* ---------------------------------------------------------------------------------------------
+* reenable.sp: re-enable start against the power-up start
+* ---------------------------------------------------------------------------------------------
+* Enable at 1 us, disable at 37 us, enable again at 40 us; the second start must match the first
+* (design review R5).
 * Time step at most 4 ns, as the trim and start benches: at 8 ns the sampled cycle peaks beat
 * with the time grid by up to +-1.1 % at ss_hot, and the second start's settled window fell short.
 .param vdd=1.8

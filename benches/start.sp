@@ -1,7 +1,9 @@
-* lahqo start bench: from enable at code 128, the code of every first enable after reset
+* ---------------------------------------------------------------------------------------------
+* start.sp: oscillator start from enable at code 128
+* ---------------------------------------------------------------------------------------------
 * lahqo_ctrl resets its code to 128 and keeps it through the 14 us wait before the search, so
-* every part starts here once. The post (tools/wave.py) prints t90_us and overshoot_pct from the
-* enable edge. 36 us lets ss_hot settle (its peaks hold +-1 % only from about 23 us).
+* every part starts at this code once. 36 us lets ss_hot settle (its peaks hold +-1 % only from
+* about 23 us).
 * Time step at most 4 ns, as the trim bench's runs from enable: 8 ns moved f by 0.8 % and missed
 * the spike as the tails close.
 .param vdd=1.8

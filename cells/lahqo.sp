@@ -32,7 +32,7 @@ xip rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.
 * near 0 V, so a switch passes the whole tail within about 0.2 V of its gate, which takes about
 * 180 ns at ss_hot (40 ns without xtc). A faster ramp put spikes of up to 30 uA on io1 and io2
 * before the release, which set t90 by themselves. rdyt stands at 1.17 to 1.35 V at rel over the
-* corners, and falls at once with rdy.
+* corners (scratch runs of the reenable deck), and falls at once with rdy.
 * (two L = 10 um in series: the kit's W = 0.42 L = 20 um bin has a negative Pclm at ss)
 xtu rdyt rdyb tum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtv tum rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -97,13 +97,13 @@ xsvb vz node1 sv3 rel relb acq vz vbn vdd vss servo ltail=12 wcap=40 ntail=3
 * Placed last, so that every device above keeps its mismatch draw and the mismatch runs compare
 * the same samples as before.
 * rdyt's ramp capacitor
-xtc vss rdyt vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtc vss rdyt vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 um2 of gate, 0.34 pF once rdyt is past threshold
 * vz, vzh and vzk to vss while en is low, as the bias cell does with vcm, so that a re-enable starts
 * from the power-up state. Left charged through a 3 us disable, vz's 41 pF came up 35 to 47 mV
 * above vzi at the next rdy, node 2 was held that far off vz as the tails closed, and the second
 * start differed from the first (reenable bench).
-xen1 enl en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xen2 enl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xen1 enl en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inverter, minimum: drives three 1 um gates
+xen2 enl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ inverter, minimum
 xzpd vz enl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 41 pF in about 0.1 us
 xhpd vzh enl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vzh, and node 2 through its hold
 xkpd vzk enl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vzk, and node 1 through its hold
